@@ -1,0 +1,25 @@
+* rdac8 output core: main and replica amplifiers, coupling device, feedback networks, replica load
+.subckt core vin out fbm inm fbr inr vbp vbn vdd vss
+
+* main amplifier and its gain-of-two divider
+xmain vin inm out vbp vbn vdd vss amp_main
+xfbm out fbm vss fb_main
+
+* replica at one third width, same gain, on its own 3 kOhm load to mid-supply
+xrep vin inr rout rn1 vbp vbn vdd vss amp_replica
+xfbr rout fbr vss fb_replica
+xrlh vdd rout vss sky130_fd_pr__res_high_po w=2.85 l=51.43
+xrll rout vss vss sky130_fd_pr__res_high_po w=2.85 l=51.43
+
+* coupling device, three times M6r: injects the replica's output current into the main output
+xmc_0 out rn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xmc_1 out rn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xmc_2 out rn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+
+* estimated wire loads
+cw_out out vss 60f
+cw_rout rout vss 20f
+cw_rn1 rn1 vss 40f
+cw_vin vin vss 20f
+
+.ends core

@@ -1,0 +1,39 @@
+* rdac8 noise: output noise density at mid-code, 100 kHz
+.include $ROOT/analog/core.sp
+.include $ROOT/analog/rdac8.sp
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+
+vrh rh 0 dc {vrefh} ac 1
+rrh rh vrefh 2
+vrl rl 0 {vrefl}
+rrl rl vrefl 2
+ib 0 ibias 20u
+
+* code 128 through a 1 kOhm source resistance
+vhigh high 0 {vdd}
+rd0 0 d0 1k
+rd1 0 d1 1k
+rd2 0 d2 1k
+rd3 0 d3 1k
+rd4 0 d4 1k
+rd5 0 d5 1k
+rd6 0 d6 1k
+rd7 high d7 1k
+
+xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefh vrefl ibias out vdd 0 rdac8
+
+* load
+rload out mid 1k
+cload out 0 10p
+
+.control
+set num_threads=1
+noise v(out) vrh lin 1 100k 100k 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt all
+.endc
+.end

@@ -1,0 +1,40 @@
+* rdac8 settle: full-scale steps up and down into 1 kOhm and 10 pF
+.include $ROOT/analog/core.sp
+.include $ROOT/analog/rdac8.sp
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+
+vrh rh 0 {vrefh}
+rrh rh vrefh 2
+vrl rl 0 {vrefl}
+rrl rl vrefl 2
+ib 0 ibias 20u
+
+* all bits together: code 0, 255 at 2 us, 0 at 3 us, 1 ns edges through 1 kOhm
+vcode code 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0)
+rd0 code d0 1k
+rd1 code d1 1k
+rd2 code d2 1k
+rd3 code d3 1k
+rd4 code d4 1k
+rd5 code d5 1k
+rd6 code d6 1k
+rd7 code d7 1k
+
+xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefh vrefl ibias out vdd 0 rdac8
+
+* load
+rload out mid 1k
+cload out 0 10p
+
+.control
+set num_threads=1
+save v(out) v(code) @m.xdut.xcore.xmain.xm6_0.msky130_fd_pr__pfet_01v8[id]
+tran 0.2n 4u 1.5u
+let im6 = @m.xdut.xcore.xmain.xm6_0.msky130_fd_pr__pfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(code) v(out) im6
+.endc
+.end

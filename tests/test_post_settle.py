@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+
+import settle
+
+LSB = 1.22 / 256
+
+
+def response(time, rise_tau, fall_tau, low=0.2, high=1.42):
+    out = np.full_like(time, low)
+    up = (time >= settle.RISE_AT) & (time < settle.FALL_AT)
+    out[up] = high - (high - low) * np.exp(-(time[up] - settle.RISE_AT) / rise_tau)
+    down = time >= settle.FALL_AT
+    start = out[up][-1]
+    out[down] = low + (start - low) * np.exp(-(time[down] - settle.FALL_AT) / fall_tau)
+    return out
+
+
+def write(path, time, out, m6=None):
+    m6 = np.full_like(time, -2e-4) if m6 is None else m6
+    with open(path, "w") as handle:
+        handle.write(" time v(code) v(out) im6\n")
+        for row in zip(time, np.zeros_like(time), out, m6):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+TIME = np.arange(1.5e-6, 4.0e-6 + 1e-12, 0.1e-9)
+
+
+def expected(tau, step=1.22):
+    return tau * np.log(step / (0.5 * LSB))
+
+
+def test_exponential_settling_time(tmp_path):
+    write(tmp_path / "settle.txt", TIME, response(TIME, 15e-9, 15e-9))
+    result = settle.figures(tmp_path / "settle.txt")
+    assert result["rise_ns"] == pytest.approx(expected(15e-9) * 1e9, rel=0.01)
+    assert result["fall_ns"] == pytest.approx(expected(15e-9) * 1e9, rel=0.01)
+    assert result["rise_slew_ns"] == pytest.approx(15 * np.log(10), rel=0.02)
+
+
+def test_rise_and_fall_are_not_swapped(tmp_path):
+    write(tmp_path / "a.txt", TIME, response(TIME, 10e-9, 20e-9))
+    write(tmp_path / "b.txt", TIME, response(TIME, 20e-9, 10e-9))
+    first = settle.figures(tmp_path / "a.txt")
+    second = settle.figures(tmp_path / "b.txt")
+    assert first["rise_ns"] == pytest.approx(expected(10e-9) * 1e9, rel=0.01)
+    assert first["fall_ns"] == pytest.approx(expected(20e-9) * 1e9, rel=0.01)
+    assert second["rise_ns"] == pytest.approx(expected(20e-9) * 1e9, rel=0.01)
+    assert second["fall_ns"] == pytest.approx(expected(10e-9) * 1e9, rel=0.01)
+
+
+def test_late_ringing_counts(tmp_path):
+    out = response(TIME, 10e-9, 10e-9)
+    late = (TIME > settle.RISE_AT + 300e-9) & (TIME < settle.RISE_AT + 310e-9)
+    out[late] += 2 * LSB
+    write(tmp_path / "settle.txt", TIME, out)
+    assert settle.figures(tmp_path / "settle.txt")["rise_ns"] == pytest.approx(310, abs=1)
+
+
+def test_smallest_m6_current_in_the_fall(tmp_path):
+    m6 = np.full_like(TIME, -2e-4)
+    m6[(TIME > settle.FALL_AT + 50e-9) & (TIME < settle.FALL_AT + 60e-9)] = -4e-5
+    m6[TIME < settle.FALL_AT] = -1e-5
+    write(tmp_path / "settle.txt", TIME, response(TIME, 10e-9, 10e-9), m6)
+    assert settle.figures(tmp_path / "settle.txt")["m6_fall_min_ma"] == pytest.approx(0.12)
+
+
+def test_no_step_fails(tmp_path):
+    write(tmp_path / "settle.txt", TIME, np.full_like(TIME, 0.8))
+    with pytest.raises(SystemExit):
+        settle.figures(tmp_path / "settle.txt")
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        settle.figures(tmp_path / "none.txt")
+    (tmp_path / "settle.txt").write_text(" time v(code) v(out) im6\n 1e-6 0 x 0\n")
+    with pytest.raises(SystemExit):
+        settle.figures(tmp_path / "settle.txt")

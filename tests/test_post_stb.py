@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+import stb
+
+FREQUENCY = np.logspace(3, 9, 121)
+
+
+def loop(frequency, dc_gain, pole1, pole2):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def write_loop(folder, name, code, gain, output_admittance=1.0, input_admittance=0.01):
+    """Tian data of a loop with gain = Y12 / (Y11 + Y22), unilateral, Y21 = 0."""
+    transfer = gain * (output_admittance + input_admittance)
+    total = output_admittance + transfer + input_admittance
+    tap_v = -(transfer + input_admittance) / total
+    input_v = tap_v + 1
+    probe_i = -input_admittance / total
+    with open(folder / f"stb_{name}_{code}_v.txt", "w") as handle:
+        for row in zip(FREQUENCY, tap_v.real, tap_v.imag, input_v.real, input_v.imag):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    with open(folder / f"stb_{name}_{code}_i.txt", "w") as handle:
+        for row in zip(FREQUENCY, probe_i.real, probe_i.imag):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def expected_margin(dc_gain, pole1, pole2):
+    magnitude = np.abs(loop(FREQUENCY, dc_gain, pole1, pole2))
+    fine = np.logspace(3, 9, 200001)
+    crossover = fine[np.argmin(np.abs(np.abs(loop(fine, dc_gain, pole1, pole2)) - 1))]
+    return 180 - np.degrees(np.arctan(crossover / pole1) + np.arctan(crossover / pole2)), crossover
+
+
+def fill(folder, margins):
+    """Second pole per code chosen to give roughly the margins asked for."""
+    for name in stb.LOOPS:
+        for code, pole2 in zip(stb.CODES, margins):
+            write_loop(folder, name, code, loop(FREQUENCY, 1000, 1e4, pole2))
+
+
+def test_known_two_pole_margin(tmp_path):
+    fill(tmp_path, (1e7, 1e7, 1e7))
+    result = stb.figures(tmp_path)
+    margin, crossover = expected_margin(1000, 1e4, 1e7)
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.3)
+    assert result["main_ugf_code128_mhz"] == pytest.approx(crossover / 1e6, rel=0.02)
+    assert 40 < margin < 60
+
+
+def test_worst_code_is_taken_in_either_order(tmp_path):
+    fill(tmp_path, (3e7, 5e6, 3e7))
+    first = stb.figures(tmp_path)
+    fill(tmp_path, (5e6, 3e7, 3e7))
+    second = stb.figures(tmp_path)
+    worst, _ = expected_margin(1000, 1e4, 5e6)
+    assert first["pm_deg"] == pytest.approx(worst, abs=0.3)
+    assert second["pm_deg"] == pytest.approx(worst, abs=0.3)
+    assert first["main_pm_code0_deg"] < first["main_pm_code128_deg"]
+    assert second["main_pm_code128_deg"] < second["main_pm_code0_deg"]
+
+
+def test_unstable_sign_reads_as_a_low_margin(tmp_path):
+    for name in stb.LOOPS:
+        for code in stb.CODES:
+            write_loop(tmp_path, name, code, -loop(FREQUENCY, 1000, 1e4, 1e7))
+    assert stb.figures(tmp_path)["pm_deg"] < 0
+
+
+def test_missing_run_fails(tmp_path):
+    fill(tmp_path, (1e7, 1e7, 1e7))
+    (tmp_path / "stb_replica_255_i.txt").unlink()
+    with pytest.raises(SystemExit):
+        stb.figures(tmp_path)
+
+
+def test_garbled_run_fails(tmp_path):
+    fill(tmp_path, (1e7, 1e7, 1e7))
+    (tmp_path / "stb_main_0_v.txt").write_text("1e3 0.5\n2e3 oops\n")
+    with pytest.raises(SystemExit):
+        stb.figures(tmp_path)
