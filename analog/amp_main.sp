@@ -45,10 +45,10 @@ xm6_0 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=14.5 p
 xm6_1 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
 xm6_2 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
-* class-A sink, 33 fingers of the bias diode's 5 um (0.66 mA a unit, 2.0 mA in all), gm/ID 13 for V_DS(sat) under 0.15 V
-xm8_0 out vbn vss vss sky130_fd_pr__nfet_01v8 w=165 l=0.5 nf=33 ad=24.65 as=24.65 pd=179.86 ps=179.86
-xm8_1 out vbn vss vss sky130_fd_pr__nfet_01v8 w=165 l=0.5 nf=33 ad=24.65 as=24.65 pd=179.86 ps=179.86
-xm8_2 out vbn vss vss sky130_fd_pr__nfet_01v8 w=165 l=0.5 nf=33 ad=24.65 as=24.65 pd=179.86 ps=179.86
+* class-A sink, 36 fingers of the bias diode's 5 um (0.72 mA a unit, 2.16 mA in all), gm/ID 13 for V_DS(sat) under 0.15 V
+xm8_0 out vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=26.1 pd=190.44 ps=190.44
+xm8_1 out vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=26.1 pd=190.44 ps=190.44
+xm8_2 out vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=26.1 pd=190.44 ps=190.44
 
 * Miller compensation, 2.33 pF and 900 Ohm a unit (7 pF with 300 Ohm in all)
 xrz_0 n1 nz_0 vss sky130_fd_pr__res_high_po w=2.85 l=6.65

@@ -27,17 +27,18 @@ xm6r_0 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=2
 * dummy of the main fixed device, held at its quiescent gate voltage by the diode below
 xmdr_0 out vdum vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
-* dummy bias: one of the dummy's ten fingers as a diode on a one-finger 20 uA sink, so the dummy carries 0.2 mA
+* dummy bias: two of the dummy's ten fingers as a diode on a two-finger 40 uA sink, so the dummy carries 0.2 mA
 * and the main fixed device settles at three times that with n1 equal to vdum
-xmdd vdum vdum vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmds vdum vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdd vdum vdum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmds vdum vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * class-A sink, one unit of the main sink
-xm8_0 out vbn vss vss sky130_fd_pr__nfet_01v8 w=165 l=0.5 nf=33 ad=24.65 as=24.65 pd=179.86 ps=179.86
+xm8_0 out vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=26.1 pd=190.44 ps=190.44
 
-* Miller compensation: one unit less the gate-drain capacitance of the coupling device and M6r at n1,
-* so the replica slews with the main amplifier
+* Miller compensation, 1.82 pF: one main unit (2.33 pF) less the gate-drain capacitance of Mc and M6r
+* at n1, so the replica slews with the main amplifier. At 2.2 pF the replica lagged and M6 fell to
+* 0.03 mA at the end of a falling step (settle, ff_hot).
 xrz_0 n1 nz_0 vss sky130_fd_pr__res_high_po w=2.85 l=6.65
-xcc_0 nz_0 out sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xcc_0 nz_0 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends amp_replica
