@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+import table
+
 LSB = (0.71 - 0.1) * 2 / 256
 OUT_LOW = 0.2
 OUT_HIGH = 1.42
@@ -11,21 +13,9 @@ COLUMNS = ["v(vin)", "v(out)", "vid", "xcore.rout", "vidr", "imc", "im6r", "im6"
 
 
 def load(path):
-    if not os.path.isfile(path):
-        raise SystemExit(f"dc: no data file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SystemExit(f"dc: unreadable data in {path}: {error}")
     # wrdata with a single scale prints the sweep first, then one column a vector
-    names = header[1:] if len(header) == len(COLUMNS) + 1 else header
-    if names != COLUMNS or data.shape[1] != len(header):
-        raise SystemExit(f"dc: unexpected columns {header} in {path}")
-    if data.shape[0] < 50 or not np.all(np.isfinite(data)):
-        raise SystemExit(f"dc: {data.shape[0]} rows or non-finite values in {path}")
-    return dict(zip(COLUMNS, data[:, 1:].T if len(header) == len(COLUMNS) + 1 else data.T))
+    data = table.read(path, ["v-sweep"] + COLUMNS, "dc", 50)
+    return dict(zip(COLUMNS, data[:, 1:].T))
 
 
 def effective_gain_db(vin, vid):

@@ -4,23 +4,16 @@ import sys
 
 import numpy as np
 
+import table
+
 CODES = 256
 COLUMNS = ["code", "vout", "vrefl", "vrefh"]
 
 
 def load(path):
-    if not os.path.isfile(path):
-        raise SystemExit(f"linearity: no data file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SystemExit(f"linearity: unreadable data in {path}: {error}")
-    if header != COLUMNS or data.shape[1] != len(COLUMNS):
-        raise SystemExit(f"linearity: unexpected columns {header} in {path}")
-    if data.shape[0] != CODES or not np.all(np.isfinite(data)):
-        raise SystemExit(f"linearity: {data.shape[0]} rows or non-finite values in {path}")
+    data = table.read(path, COLUMNS, "linearity", CODES)
+    if data.shape[0] != CODES:
+        raise SystemExit(f"linearity: {data.shape[0]} rows in {path}, not {CODES}")
     if not np.array_equal(data[:, 0], np.arange(CODES)):
         raise SystemExit(f"linearity: codes are not 0 to {CODES - 1} in order in {path}")
     return data[:, 1], data[0, 2], data[0, 3]

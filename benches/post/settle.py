@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+import table
+
 LSB = (0.71 - 0.1) * 2 / 256
 RISE_AT = 2.0e-6
 FALL_AT = 3.0e-6
@@ -11,18 +13,7 @@ END_AT = 4.0e-6
 
 
 def load(path):
-    if not os.path.isfile(path):
-        raise SystemExit(f"settle: no data file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SystemExit(f"settle: unreadable data in {path}: {error}")
-    if header != ["time", "v(code)", "v(out)", "im6"] or data.shape[1] != 4:
-        raise SystemExit(f"settle: unexpected columns {header} in {path}")
-    if data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise SystemExit(f"settle: {data.shape[0]} rows or non-finite values in {path}")
+    data = table.read(path, ["time", "v(code)", "v(out)", "im6"], "settle", 100)
     time = data[:, 0]
     if np.any(np.diff(time) < 0) or time[0] > RISE_AT - 0.2e-6 or time[-1] < END_AT - 1e-9:
         raise SystemExit(f"settle: time axis does not span the steps in {path}")
