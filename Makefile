@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/logic.mk
 
-.PHONY: all setup build test pytest signoff budget gmid plots clean
+.PHONY: all setup build test pytest signoff wall-times budget gmid plots clean
 
 all: build
 
@@ -28,14 +28,24 @@ test: build pytest
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@$(MAKE) --no-print-directory wall-times
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Wall time of each whole-circuit transient in the last run; a run folder without it fails
+wall-times:
+	@echo "== wall time of the codes and ramp transients"
+	@found=0; for log in build/signoff/rdac8/spec/codes/*/run.log build/signoff/rdac8/spec/ramp/*/run.log; do \
+		[ -f "$$log" ] || { echo "no run log $$log" >&2; exit 1; }; \
+		line=$$(grep -m1 '^wall_s = ' "$$log") || { echo "no wall_s in $$log" >&2; exit 1; }; \
+		echo "$$(basename $$(dirname $$(dirname $$log))) $$(basename $$(dirname $$log)): $$line"; found=$$((found + 1)); \
+	done; [ $$found -ge 2 ] || { echo "no codes or ramp run found" >&2; exit 1; }
 
 # The main job: the whole sign-off with its table of results
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || exit 1; \
 		name=$$(basename $$config .toml); \
-		cat build/signoff/$$name/spec/table.md 2>/dev/null || true; \
+		cat build/signoff/$$name/spec/table.md || exit 1; \
 	done
 
 budget:

@@ -53,7 +53,7 @@ let wall_start = `date +%s`
 save v(out) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 * Slot 0 starts on the clock edge at 937.5 ns, once the reset synchroniser in
-* rdac8_ctrl and the sequencer's lead-in have passed.
+* rdac8_ctrl and the sequencer's start-up slots have passed.
 let slots = 16
 let first = 937.5n
 let grid = 2.5n

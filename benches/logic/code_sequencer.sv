@@ -7,7 +7,7 @@
 
 module code_sequencer #(
     parameter bit RAMP = 1'b0,
-    parameter int LEAD = 4
+    parameter int START = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -52,13 +52,13 @@ module code_sequencer #(
             tick <= tick + 1;
     end
 
-    // The lead-in keeps the first write clear of the reset synchroniser in rdac8_ctrl.
-    assign write_slot = (tick - LEAD) / 4;
-    assign load_slot  = (tick - LEAD - 2) / 4;
+    // The start-up slots keep the first write clear of the reset synchroniser in rdac8_ctrl.
+    assign write_slot = (tick - START) / 4;
+    assign load_slot  = (tick - START - 2) / 4;
 
     assign din  = sequence_code(write_slot);
-    assign we   = tick >= LEAD && (tick - LEAD) % 4 == 0;
-    assign ldac = tick >= LEAD && (tick - LEAD) % 4 == 1;
-    assign code = tick >= LEAD + 2 ? sequence_code(load_slot) : 8'h80;
+    assign we   = tick >= START && (tick - START) % 4 == 0;
+    assign ldac = tick >= START && (tick - START) % 4 == 1;
+    assign code = tick >= START + 2 ? sequence_code(load_slot) : 8'h80;
 
 endmodule

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan of rdac8 was reviewed before any design work by reviewers who had
+only the specification and the plan. They worked concrete cases through it
+by hand, with no simulation, and reported the faults that they could show.
+A second reading of the plan added the last row. The table keeps each
+failing case, how it was fixed and which run now shows it. Figures named
+there come from the schematic in the runs that the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Code 0 at ff_hot and 1.98 V: the load pulls 0.79 mA into the output
+       and the replica load 0.92 mA, so with a 1.25 mA sink split half and
+       half the driven device (Mc, M6r) would need a negative current. It
+       cuts off and the enhancement is lost over the lowest codes.
+     - high
+     - Sink raised to 2.0 mA with a 0.6 mA fixed share (see 8). The fixed
+       device is pfet_01v8, whose output resistance keeps its share steady
+       over the output range (an lvt device at L = 0.5 um took half as much
+       again at code 0 and left M6r 20 uA).
+     - Rows ``review_mc_current`` (at least 0.25 mA) and
+       ``review_m6r_current`` (a third of that) of the project's
+       configuration, from the dc bench's ``mc_min_ma`` and ``m6r_min_ma``
+       at every corner and mismatch sample; stb at codes 0 and 255; settle
+       at ff_hot.
+   * - 2
+     - Code 127 to 128 at ss_cold and 1.62 V: the switch resistance adds to
+       every 2Ru leg and to no series Ru, and a 100 to 120 Ohm gate costs
+       0.35 to 0.41 LSB of DNL by itself.
+     - high
+     - Every switch at most 17 Ohm on either reference at every corner, lvt
+       devices in both halves of each gate.
+     - Rows ``review_switch_ron_h`` and ``review_switch_ron_l`` (at most
+       17 Ohm) from the ladder_dc bench over all 256 codes at the three
+       corners, which also prints the DNL that the switches cause.
+   * - 3
+     - Full-scale step at ff_hot: a weak-inversion pair ties the internal
+       slew to the GBW and leaves 9 to 10.5 V/us, so settling reaches 206 to
+       247 ns before layout.
+     - medium
+     - The pair runs at gm/ID 13 at tt (about 11.5 hot) with 0.2 mA of
+       tail into 7 pF.
+     - amp bench (``sr_rise_vus``, ``sr_fall_vus``, ``gbw_mhz``); settle
+       prints the slewing and linear parts apart at every corner.
+   * - 4
+     - The 256-code ramp at 2 MS/s with 50 MHz logic has 12,800 clock
+       edges, 15 to 40 minutes of simulation.
+     - medium
+     - The logic runs in Icarus through d_cosim at 8 MHz in the whole-circuit
+       transients, four clocks a code slot.
+     - codes and ramp benches print their wall time (``wall_s``).
+   * - 5
+     - Res low at -40 C: the replica load is 0.831 of nominal, and the plan
+       took the mismatch as a resistance error. As a conductance ratio it is
+       -0.19, and the effective gain falls to 60 dB with a_m at 46 dB.
+     - high
+     - Delta taken as 1 - 3 G_replica / G_main in the budget. a_m is
+       printed by the amp bench and, at the real operating point, as the
+       main loop gain of the stb bench.
+     - dc bench, ``gain_db`` at every corner under mismatch; row
+       ``review_amp_gain`` (a_m at least 48 dB) from the amp bench at the
+       three corners; model/budget.py prints Delta at every corner and at
+       res low with -40 C. The run at that crossing is listed in
+       signoff/pending until it is made.
+   * - 6
+     - ff_hot: with a fixed bench current the pair's gm/ID falls from 11 to
+       7.8 and the GBW to 12.4 MHz, so the linear part of settling grows to
+       206 ns.
+     - high
+     - 0.2 mA of tail into 7 pF; the GBW is 24 MHz at tt and the main loop
+       crosses over near 10 MHz at every corner.
+     - amp bench ``gbw_mhz``; stb ``main_ugf_code*_mhz``; settle at ff_hot.
+   * - 7
+     - Mid-code, 100 kHz, 85 C: the weak-inversion NMOS loads set the
+       amplifier's noise, 23.4 nV/rtHz at the input against an 18 nV share.
+     - high
+     - Tail doubled to 0.2 mA; NMOS loads at L = 2 um against flicker noise.
+     - noise bench at 85 C, with the ladder, divider, amplifier, replica and
+       bias shares printed apart.
+   * - 8
+     - Falling full-scale step at 1.98 V and 85 C: M6 sheds the 10 pF load's
+       current while the replica lags and Mc over-supplies, so M6 can cut
+       off and open the main loop.
+     - medium
+     - Sink 2.0 mA with a 0.6 mA fixed share; the replica's Miller capacitor
+       less the gate-drain capacitance of Mc and M6r at rn1 is one unit of
+       the main one.
+     - Row ``review_m6_fall_current`` (at least 0.1 mA) from the settle
+       bench's ``m6_fall_min_ma`` at every corner.
+   * - 9
+     - Code 255 at 1.62 V with res low at -40 C: the output PMOS must also
+       source the divider's 0.085 mA and the sink's rise.
+     - low
+     - Mc is lvt, 480 um at L = 0.5 um, so it sources the whole 2.7 mA at
+       0.2 V from the rail with its gate well above ground.
+     - dc bench ``swing_high_v`` at ss_cold.
+   * - 10
+     - The drawn core has no configuration that runs DRC and LVS. A spacing
+       or well error that leaves the extracted devices unchanged passes every
+       row of the models configuration, and the planted layout fault has no
+       check to fail.
+     - high
+     - When the core is drawn it gets its own configuration of kind analog
+       (signoff/core.toml) with its layout script, schematic and one row on
+       the core alone, so DRC and LVS run on it. The layout fault is
+       attached to that configuration.
+     - Not built yet: listed in signoff/pending until the core is drawn.
