@@ -29,8 +29,8 @@ xmdr_0 out vdum vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=14.
 
 * dummy bias: two of the dummy's ten fingers as a diode on a two-finger 40 uA sink, so the dummy carries 0.2 mA
 * and the main fixed device settles at three times that with n1 equal to vdum
-xmdd vdum vdum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmds vdum vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdd vdum vdum vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmds vdum vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * class-A sink, one unit of the main sink
 xm8_0 out vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=26.1 as=26.1 pd=190.44 ps=190.44
