@@ -12,14 +12,8 @@ xrlh vdd rout vss sky130_fd_pr__res_high_po w=2.85 l=51.43
 xrll rout vss vss sky130_fd_pr__res_high_po w=2.85 l=51.43
 
 * coupling device, three times M6r: injects the replica's output current into the main output
-xmc_0 out rn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
-xmc_1 out rn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
-xmc_2 out rn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
-
-* estimated wire loads
-cw_out out vss 60f
-cw_rout rout vss 20f
-cw_rn1 rn1 vss 40f
-cw_vin vin vss 20f
+xmc_0 out rn1 vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.5 nf=48 ad=69.6 as=69.6 pd=493.92 ps=493.92
+xmc_1 out rn1 vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.5 nf=48 ad=69.6 as=69.6 pd=493.92 ps=493.92
+xmc_2 out rn1 vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.5 nf=48 ad=69.6 as=69.6 pd=493.92 ps=493.92
 
 .ends core
