@@ -11,15 +11,17 @@ vrl rl 0 {vrefl}
 rrl rl vrefl 2
 ib 0 ibias 20u
 
-* code bits through a 1 kOhm source resistance, set by alter
-vbit0 bit0 0 0
-vbit1 bit1 0 0
-vbit2 bit2 0 0
-vbit3 bit3 0 0
-vbit4 bit4 0 0
-vbit5 bit5 0 0
-vbit6 bit6 0 0
-vbit7 bit7 0 0
+* Code bits through a 1 kOhm source resistance, from a code voltage that a dc sweep steps.
+* Half a code of offset keeps floor() away from its steps.
+vcode code 0 0
+bbit0 bit0 0 v={vdd}*(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2))
+bbit1 bit1 0 v={vdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
+bbit2 bit2 0 v={vdd}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
+bbit3 bit3 0 v={vdd}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
+bbit4 bit4 0 v={vdd}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
+bbit5 bit5 0 v={vdd}*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
+bbit6 bit6 0 v={vdd}*(floor((v(code)+0.5)/64)-2*floor((v(code)+0.5)/128))
+bbit7 bit7 0 v={vdd}*(floor((v(code)+0.5)/128)-2*floor((v(code)+0.5)/256))
 rd0 bit0 d0 1k
 rd1 bit1 d1 1k
 rd2 bit2 d2 1k
@@ -35,36 +37,49 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefh vrefl ibias out vdd 0 rdac8
 rload out mid 1k
 cload out 0 10p
 
-* Starting points for the amplifier nodes, since without them every operating
-* point falls back on gmin stepping (500 iterations against 35).
-.nodeset v(out)=0.81 v(xdut.xcore.rout)=0.82 v(xdut.xcore.rn1)=1.16 v(xdut.xcore.xmain.n1)=0.67
+* The kit's compatibility mode solves every point of a sweep afresh from the starting points, and
+* from one set at mid-code half the extracted core's points fell back on gmin stepping (2 minutes
+* a run). The codes are therefore swept in sixteen blocks, each from starting points at its own
+* output. The inner nets carry the extracted core's names, which a schematic run ignores.
+.param block=0
+.nodeset v(out)={2*vrefl+(16*block+7.5)*2*(vrefh-vrefl)/256}
+.nodeset v(xdut.xcore.rout)={2*vrefl+(16*block+7.5)*2*(vrefh-vrefl)/256}
+.nodeset v(xdut.xcore.rn1)={vdd-1.08} v(xdut.xcore.xmain_n1)={vdd-1.13}
+.nodeset v(xdut.xcore.xmain_ma)={vdd-1.18} v(xdut.xcore.xrep_ma)={vdd-1.18}
+.nodeset v(xdut.xcore.xrep_vdum)={vdd-1.13} v(xdut.vbn)=0.73 v(xdut.vbp)={vdd-1.13}
+.nodeset v(xdut.xcore.xmain_dp)=0.53 v(xdut.xcore.xmain_dn)=0.53
+.nodeset v(xdut.xcore.xrep_dp)=0.53 v(xdut.xcore.xrep_dn)=0.53
 
 .control
 set num_threads=1
-let supply = 0
 let outputs = vector(256)
 let low = 0
 let high = 0
-let code = 1
-save vdd out rh rl
+let block = 0
+let first = 0
+let last = 0
+let step = 0
+save out rh rl
 
-* code 0 comes with the sources as written
-op
-let supply = v(vdd)
-let low = v(rl)
-let high = v(rh)
-let const.outputs[0] = v(out)
-destroy
-
-while code < 256
-  foreach bit 0 1 2 3 4 5 6 7
-    let level = supply * (floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1)))
-    alter vbit$bit dc = $&level
+while block < 16
+  alterparam block = $&block
+  reset
+  let first = 16 * block
+  let last = first + 15
+  dc vcode $&first $&last 1
+  if length(v(out)) <> 16
+    echo "linearity: block $&block gave $&length(v(out)) points"
+    quit 1
   end
-  op
-  let const.outputs[code] = v(out)
+  let step = 0
+  while step < 16
+    let const.outputs[first + step] = v(out)[step]
+    let step = step + 1
+  end
+  let const.low = v(rl)[0]
+  let const.high = v(rh)[0]
   destroy
-  let code = code + 1
+  let block = block + 1
 end
 
 * table for the post script: code, output and the bench references

@@ -1,4 +1,5 @@
 * rdac8 settle: full-scale steps up and down into 1 kOhm and 10 pF
+* Template of the settle command bench, which writes its own includes and the device lines.
 .include $ROOT/analog/core.sp
 .include $ROOT/analog/rdac8.sp
 
@@ -30,11 +31,12 @@ cload out 0 10p
 
 .control
 set num_threads=1
-save v(out) v(code) @m.xdut.xcore.xmain.xm6_0.msky130_fd_pr__pfet_01v8[id]
+save v(out) v(code)
+* devices: save
 tran 0.2n 4u 1.5u
-let im6 = @m.xdut.xcore.xmain.xm6_0.msky130_fd_pr__pfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(code) v(out) im6
+wrdata settle.txt v(code) v(out)
+* devices: write
 .endc
 .end

@@ -6,21 +6,43 @@ import dc
 LSB = 1.22 / 256
 
 
-def write(path, vin, out, vid, vidr=None, imc=None, im6r=None, im6=None):
-    n = len(vin)
-    vidr = vid if vidr is None else vidr
-    imc = np.full(n, 1e-4) if imc is None else imc
-    im6r = np.full(n, 1e-4) if im6r is None else im6r
-    im6 = np.full(n, 2e-4) if im6 is None else im6
-    columns = [vin, vin, out, vid, out, vidr, imc, im6r, im6]
+def sweep():
+    return np.arange(0.05, 0.76001, 0.0025)
+
+
+def table(path, columns):
     with open(path, "w") as handle:
-        handle.write(" v-sweep v(vin) v(out) vid xcore.rout vidr imc im6r im6\n")
-        for row in zip(*columns):
+        handle.write(" " + " ".join(columns) + "\n")
+        for row in zip(*columns.values()):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def sweep():
-    return np.arange(0.05, 0.76001, 0.0025)
+def write(folder, vin, out, vid, vidr=None, fingers=None, device_vin=None):
+    """dc.txt and dc_devices.txt; fingers: role to a list of {quantity: values} for each device,
+    on device_vin (default: the same sweep as the node voltages)."""
+    device_vin = vin if device_vin is None else device_vin
+    n = len(device_vin)
+    vidr = vid if vidr is None else vidr
+    table(folder / "dc.txt", {"v-sweep": vin, "v(vin)": vin, "v(out)": out, "vid": vid,
+                              "xcore.rout": out, "vidr": vidr})
+    vin = device_vin
+    plain = {
+        "mc": [{"id": np.full(n, 1e-4), "vds": np.full(n, 0.5), "vdsat": np.full(n, 0.1)}],
+        "m6r": [{"id": np.full(n, 1e-4), "vds": np.full(n, 0.5), "vdsat": np.full(n, 0.1)}],
+        "m6": [{"id": np.full(n, 2e-4)}],
+        "pair": [{"vds": np.full(n, 0.5), "vdsat": np.full(n, 0.1)}],
+    }
+    plain.update(fingers or {})
+    columns = {"v-sweep": device_vin}
+    for role, devices in plain.items():
+        for index, quantities in enumerate(devices):
+            for quantity, values in quantities.items():
+                columns[f"{role}_{quantity}_{index}"] = values
+    table(folder / "dc_devices.txt", columns)
+
+
+def figures(folder):
+    return dc.figures(folder / "dc.txt", folder / "dc_devices.txt")
 
 
 def test_gain_from_known_input_difference(tmp_path):
@@ -28,52 +50,147 @@ def test_gain_from_known_input_difference(tmp_path):
     out = 2 * vin + 0.01
     # 1 mV peak to peak over the range: 61.73 dB
     vid = -5e-3 + 1e-3 * (vin - 0.1) / 0.61
-    write(tmp_path / "dc.txt", vin, out, vid)
-    result, _ = dc.figures(tmp_path / "dc.txt")
+    write(tmp_path, vin, out, vid)
+    result, _ = figures(tmp_path)
     assert result["gain_db"] == pytest.approx(20 * np.log10(1.22 / 1e-3), abs=0.05)
 
 
 def test_swing_follows_a_clipped_output(tmp_path):
     vin = sweep()
     out = np.clip(2 * vin, 0.3, 1.3)
-    write(tmp_path / "dc.txt", vin, out, np.zeros_like(vin) + 1e-6 * vin)
-    result, notes = dc.figures(tmp_path / "dc.txt")
+    write(tmp_path, vin, out, np.zeros_like(vin) + 1e-6 * vin)
+    result, notes = figures(tmp_path)
     assert result["swing_low_v"] == pytest.approx(0.3, abs=LSB)
     assert result["swing_high_v"] == pytest.approx(1.3, abs=LSB)
     assert result["swing_low_v"] < result["swing_high_v"]
     assert notes == []
 
 
-def test_smallest_current_is_found_at_either_end(tmp_path):
+def test_currents_are_summed_over_fingers_and_taken_at_their_least(tmp_path):
     vin = sweep()
-    out = 2 * vin
-    vid = 1e-6 * vin
     low_dip = np.where(vin < 0.12, 2e-5, 1e-4)
     high_dip = np.where(vin > 0.68, 3e-5, 1e-4)
-    write(tmp_path / "a.txt", vin, out, vid, imc=low_dip, im6r=high_dip)
-    write(tmp_path / "b.txt", vin, out, vid, imc=high_dip, im6r=low_dip)
-    first, _ = dc.figures(tmp_path / "a.txt")
-    second, _ = dc.figures(tmp_path / "b.txt")
-    assert first["mc_min_ma"] == pytest.approx(0.06)
-    assert first["m6r_min_ma"] == pytest.approx(0.03)
-    assert second["mc_min_ma"] == pytest.approx(0.09)
-    assert second["m6r_min_ma"] == pytest.approx(0.02)
+    flat = np.full_like(vin, 1e-4)
+    # id of a finger with its ends swapped comes with the other sign
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin, fingers={
+        "mc": [{"id": low_dip, "vds": flat + 0.5, "vdsat": flat},
+               {"id": -flat, "vds": flat + 0.5, "vdsat": flat}],
+        "m6r": [{"id": high_dip, "vds": flat + 0.5, "vdsat": flat}],
+        "m6": [{"id": flat}, {"id": 2 * flat}, {"id": high_dip}],
+    })
+    result, _ = figures(tmp_path)
+    assert result["mc_min_ma"] == pytest.approx(0.12)
+    assert result["m6r_min_ma"] == pytest.approx(0.03)
+    assert result["m6_min_ma"] == pytest.approx(0.33)
 
 
-def test_missing_file_fails(tmp_path):
+def headroom_fingers(vin, first_worst_high):
+    """Two Mc fingers: one with the larger V_DS(sat), one with the smaller V_SD near the top."""
+    v_sd = 1.8 - 2 * vin
+    wide = {"id": np.full_like(vin, 1e-4), "vds": v_sd, "vdsat": np.full_like(vin, -0.2)}
+    # ends swapped: vds comes negative
+    narrow = {"id": np.full_like(vin, 1e-4), "vds": -(v_sd - 0.05 * (vin > 0.5)),
+              "vdsat": np.full_like(vin, 0.1)}
+    return [narrow, wide] if first_worst_high else [wide, narrow]
+
+
+@pytest.mark.parametrize("first_worst_high", [True, False])
+def test_headroom_of_the_worst_finger_at_each_end(tmp_path, first_worst_high):
+    vin = sweep()
+    fingers = headroom_fingers(vin, first_worst_high)
+    pair = [{"vds": 0.35 + vin, "vdsat": np.full_like(vin, 0.1)},
+            {"vds": -(0.3 + vin), "vdsat": np.full_like(vin, 0.08)}]
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin, fingers={"mc": fingers, "m6r": fingers[::-1], "pair": pair})
+    result, _ = figures(tmp_path)
+    # top: 1.8 - 1.42 = 0.38 V less 0.2 V (wide) or 0.05 V and 0.1 V (narrow)
+    assert result["mc_sat_high_v"] == pytest.approx(0.18, abs=1e-6)
+    assert result["m6r_sat_high_v"] == pytest.approx(0.18, abs=1e-6)
+    # bottom: 1.6 V less 0.2 V (wide) against 0.1 V (narrow)
+    assert result["mc_sat_low_v"] == pytest.approx(1.4, abs=1e-6)
+    assert result["m6r_sat_low_v"] == pytest.approx(1.4, abs=1e-6)
+    # pair: 0.4 - 0.08 against 0.45 - 0.1 at 0.1 V, 1.01 - 0.08 against 1.06 - 0.1 at 0.71 V
+    assert result["pair_sat_low_v"] == pytest.approx(0.32, abs=1e-6)
+    assert result["pair_sat_high_v"] == pytest.approx(0.93, abs=1e-6)
+
+
+@pytest.mark.parametrize("first_worst_high", [True, False])
+def test_worst_finger_differs_between_the_ends(tmp_path, first_worst_high):
+    vin = sweep()
+    fingers = headroom_fingers(vin, first_worst_high)
+    for finger in fingers:
+        if np.all(finger["vdsat"] < 0):
+            finger["vdsat"] = np.full_like(vin, 0.12)
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin, fingers={"mc": fingers})
+    result, _ = figures(tmp_path)
+    assert result["mc_sat_high_v"] == pytest.approx(0.38 - 0.05 - 0.1, abs=1e-6)
+    assert result["mc_sat_low_v"] == pytest.approx(1.6 - 0.12, abs=1e-6)
+
+
+def test_offsets_at_mid_code_keep_their_sign(tmp_path):
+    vin = sweep()
+    out = 2 * vin + 0.002
+    # out crosses 0.81 V at vin = 0.404 V
+    vid = 1e-3 * (vin - 0.3)
+    vidr = -2e-3 + 1e-3 * (vin - 0.404)
+    write(tmp_path, vin, out, vid, vidr)
+    result, _ = figures(tmp_path)
+    assert result["main_offset_mv"] == pytest.approx(0.104, abs=1e-6)
+    assert result["replica_offset_mv"] == pytest.approx(-2.0, abs=1e-6)
+    assert result["replica_offset_abs_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert result["replica_offset_excess_mv"] == pytest.approx(2.104, abs=1e-6)
+
+
+def test_missing_files_fail(tmp_path):
     with pytest.raises(SystemExit):
-        dc.figures(tmp_path / "none.txt")
-
-
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "dc.txt"
-    path.write_text(" v-sweep v(vin) v(out)\n 0.1 0.2 nonsense\n")
+        figures(tmp_path)
+    vin = sweep()
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin)
+    (tmp_path / "dc_devices.txt").unlink()
     with pytest.raises(SystemExit):
-        dc.figures(path)
+        figures(tmp_path)
+
+
+def test_garbled_files_fail(tmp_path):
+    vin = sweep()
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin)
+    (tmp_path / "dc.txt").write_text(" v-sweep v(vin) v(out)\n 0.1 0.2 nonsense\n")
+    with pytest.raises(SystemExit):
+        figures(tmp_path)
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin)
+    text = (tmp_path / "dc_devices.txt").read_text().splitlines()
+    (tmp_path / "dc_devices.txt").write_text("\n".join(text[:40] + ["0.5 oops"] + text[41:]) + "\n")
+    with pytest.raises(SystemExit):
+        figures(tmp_path)
+
+
+def test_device_file_that_lacks_a_quantity_fails(tmp_path):
+    vin = sweep()
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin, fingers={"pair": [{"vds": np.full_like(vin, 0.5)}]})
+    with pytest.raises(SystemExit):
+        figures(tmp_path)
+
+
+def test_coarse_device_sweep_gives_the_same_figures(tmp_path):
+    vin = sweep()
+    coarse = np.linspace(0.1, 0.71, 11)
+    fingers = {"mc": [{"id": 1e-4 + 1e-4 * coarse, "vds": 1.8 - 2 * coarse, "vdsat": np.full_like(coarse, 0.1)}]}
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin, fingers=fingers, device_vin=coarse)
+    result, _ = figures(tmp_path)
+    assert result["mc_min_ma"] == pytest.approx(0.11)
+    assert result["mc_sat_high_v"] == pytest.approx(0.28, abs=1e-6)
+    assert result["mc_sat_low_v"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_device_sweep_short_of_the_range_fails(tmp_path):
+    vin = sweep()
+    coarse = np.linspace(0.1, 0.65, 11)
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin, device_vin=coarse)
+    with pytest.raises(SystemExit):
+        figures(tmp_path)
 
 
 def test_short_sweep_fails(tmp_path):
     vin = np.arange(0.3, 0.4, 0.0025)
-    write(tmp_path / "dc.txt", vin, 2 * vin, 1e-6 * vin)
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin)
     with pytest.raises(SystemExit):
-        dc.figures(tmp_path / "dc.txt")
+        figures(tmp_path)

@@ -16,12 +16,21 @@ def response(time, rise_tau, fall_tau, low=0.2, high=1.42):
     return out
 
 
-def write(path, time, out, m6=None):
-    m6 = np.full_like(time, -2e-4) if m6 is None else m6
-    with open(path, "w") as handle:
-        handle.write(" time v(code) v(out) im6\n")
-        for row in zip(time, np.zeros_like(time), out, m6):
+def write(folder, time, out, m6=None):
+    """settle.txt and settle_devices.txt; m6: the current of each finger."""
+    m6 = [np.full_like(time, -2e-4)] if m6 is None else m6
+    with open(folder / "settle.txt", "w") as handle:
+        handle.write(" time v(code) v(out)\n")
+        for row in zip(time, np.zeros_like(time), out):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    with open(folder / "settle_devices.txt", "w") as handle:
+        handle.write(" time " + " ".join(f"m6_id_{index}" for index in range(len(m6))) + "\n")
+        for row in zip(time, *m6):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def figures(folder):
+    return settle.figures(folder / "settle.txt", folder / "settle_devices.txt")
 
 
 TIME = np.arange(1.5e-6, 4.0e-6 + 1e-12, 0.1e-9)
@@ -32,18 +41,20 @@ def expected(tau, step=1.22):
 
 
 def test_exponential_settling_time(tmp_path):
-    write(tmp_path / "settle.txt", TIME, response(TIME, 15e-9, 15e-9))
-    result = settle.figures(tmp_path / "settle.txt")
+    write(tmp_path, TIME, response(TIME, 15e-9, 15e-9))
+    result = figures(tmp_path)
     assert result["rise_ns"] == pytest.approx(expected(15e-9) * 1e9, rel=0.01)
     assert result["fall_ns"] == pytest.approx(expected(15e-9) * 1e9, rel=0.01)
     assert result["rise_slew_ns"] == pytest.approx(15 * np.log(10), rel=0.02)
 
 
 def test_rise_and_fall_are_not_swapped(tmp_path):
-    write(tmp_path / "a.txt", TIME, response(TIME, 10e-9, 20e-9))
-    write(tmp_path / "b.txt", TIME, response(TIME, 20e-9, 10e-9))
-    first = settle.figures(tmp_path / "a.txt")
-    second = settle.figures(tmp_path / "b.txt")
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    write(tmp_path / "a", TIME, response(TIME, 10e-9, 20e-9))
+    write(tmp_path / "b", TIME, response(TIME, 20e-9, 10e-9))
+    first = figures(tmp_path / "a")
+    second = figures(tmp_path / "b")
     assert first["rise_ns"] == pytest.approx(expected(10e-9) * 1e9, rel=0.01)
     assert first["fall_ns"] == pytest.approx(expected(20e-9) * 1e9, rel=0.01)
     assert second["rise_ns"] == pytest.approx(expected(20e-9) * 1e9, rel=0.01)
@@ -54,27 +65,48 @@ def test_late_ringing_counts(tmp_path):
     out = response(TIME, 10e-9, 10e-9)
     late = (TIME > settle.RISE_AT + 300e-9) & (TIME < settle.RISE_AT + 310e-9)
     out[late] += 2 * LSB
-    write(tmp_path / "settle.txt", TIME, out)
-    assert settle.figures(tmp_path / "settle.txt")["rise_ns"] == pytest.approx(310, abs=1)
+    write(tmp_path, TIME, out)
+    assert figures(tmp_path)["rise_ns"] == pytest.approx(310, abs=1)
 
 
 def test_smallest_m6_current_in_the_fall(tmp_path):
     m6 = np.full_like(TIME, -2e-4)
     m6[(TIME > settle.FALL_AT + 50e-9) & (TIME < settle.FALL_AT + 60e-9)] = -4e-5
     m6[TIME < settle.FALL_AT] = -1e-5
-    write(tmp_path / "settle.txt", TIME, response(TIME, 10e-9, 10e-9), m6)
-    assert settle.figures(tmp_path / "settle.txt")["m6_fall_min_ma"] == pytest.approx(0.12)
+    # a second finger with its ends swapped, so its current comes with the other sign
+    other = np.full_like(TIME, 1e-4)
+    write(tmp_path, TIME, response(TIME, 10e-9, 10e-9), [m6, other])
+    assert figures(tmp_path)["m6_fall_min_ma"] == pytest.approx(0.14)
 
 
 def test_no_step_fails(tmp_path):
-    write(tmp_path / "settle.txt", TIME, np.full_like(TIME, 0.8))
+    write(tmp_path, TIME, np.full_like(TIME, 0.8))
     with pytest.raises(SystemExit):
-        settle.figures(tmp_path / "settle.txt")
+        figures(tmp_path)
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(SystemExit):
-        settle.figures(tmp_path / "none.txt")
-    (tmp_path / "settle.txt").write_text(" time v(code) v(out) im6\n 1e-6 0 x 0\n")
+        figures(tmp_path)
+    write(tmp_path, TIME, response(TIME, 10e-9, 10e-9))
+    (tmp_path / "settle_devices.txt").unlink()
     with pytest.raises(SystemExit):
-        settle.figures(tmp_path / "settle.txt")
+        figures(tmp_path)
+    write(tmp_path, TIME, response(TIME, 10e-9, 10e-9))
+    (tmp_path / "settle.txt").write_text(" time v(code) v(out)\n 1e-6 0 x\n")
+    with pytest.raises(SystemExit):
+        figures(tmp_path)
+    write(tmp_path, TIME, response(TIME, 10e-9, 10e-9))
+    (tmp_path / "settle_devices.txt").write_text(" time im6\n" + "1e-6 1e-4\n" * 200)
+    with pytest.raises(SystemExit):
+        figures(tmp_path)
+
+
+def test_device_file_of_another_time_axis_fails(tmp_path):
+    write(tmp_path, TIME, response(TIME, 10e-9, 10e-9))
+    with open(tmp_path / "settle_devices.txt", "w") as handle:
+        handle.write(" time m6_id_0\n")
+        for time in TIME[::2]:
+            handle.write(f"{time:.12e} -2e-4\n")
+    with pytest.raises(SystemExit):
+        figures(tmp_path)

@@ -80,3 +80,44 @@ def test_garbled_run_fails(tmp_path):
     (tmp_path / "stb_main_0_v.txt").write_text("1e3 0.5\n2e3 oops\n")
     with pytest.raises(SystemExit):
         stb.figures(tmp_path)
+
+
+def fill_gains(folder, gains):
+    """Low-frequency loop gain per code in CODES order, the same poles everywhere."""
+    for name in stb.LOOPS:
+        for code, dc_gain in zip(stb.CODES, gains):
+            write_loop(folder, name, code, loop(FREQUENCY, dc_gain, 1e4, 1e7))
+
+
+def a_m_db(dc_gain):
+    # loop gain at 1 kHz under a pole at 10 kHz, over the feedback factor 0.5
+    return 20 * np.log10(dc_gain / np.sqrt(1 + 0.1 ** 2) / 0.5)
+
+
+def test_a_m_from_the_loop_gain_at_1_khz(tmp_path):
+    fill_gains(tmp_path, (1000, 1000, 1000))
+    result = stb.figures(tmp_path)
+    assert result["a_m_code128_db"] == pytest.approx(a_m_db(1000), abs=0.01)
+    assert result["a_m_db"] == pytest.approx(65.98, abs=0.01)
+
+
+def test_a_m_takes_the_least_code_in_either_order(tmp_path):
+    fill_gains(tmp_path, (1000, 300, 3000))
+    first = stb.figures(tmp_path)
+    fill_gains(tmp_path, (300, 3000, 1000))
+    second = stb.figures(tmp_path)
+    assert first["a_m_code0_db"] == pytest.approx(a_m_db(300), abs=0.01)
+    assert first["a_m_code255_db"] == pytest.approx(a_m_db(3000), abs=0.01)
+    assert second["a_m_code128_db"] == pytest.approx(a_m_db(300), abs=0.01)
+    assert first["a_m_db"] == pytest.approx(a_m_db(300), abs=0.01)
+    assert second["a_m_db"] == pytest.approx(a_m_db(300), abs=0.01)
+
+
+def test_a_m_needs_the_sweep_to_start_at_1_khz(tmp_path):
+    fill(tmp_path, (1e7, 1e7, 1e7))
+    path = tmp_path / "stb_main_0_v.txt"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[4:]))
+    path = tmp_path / "stb_main_0_i.txt"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[4:]))
+    with pytest.raises(SystemExit):
+        stb.figures(tmp_path)

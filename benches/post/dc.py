@@ -1,21 +1,32 @@
-"""Figures of the dc bench: effective gain, output range and output-stage currents."""
+"""dc bench: effective gain, output range, offsets, and the output stage's currents and headroom."""
 import os
 import sys
 
 import numpy as np
 
+import bench
 import table
 
+TEMPLATE = os.path.join(bench.ROOT, "benches", "dc.sp")
+DATA_FILE = "dc.txt"
+DEVICE_FILE = "dc_devices.txt"
 LSB = (0.71 - 0.1) * 2 / 256
 OUT_LOW = 0.2
 OUT_HIGH = 1.42
-COLUMNS = ["v(vin)", "v(out)", "vid", "xcore.rout", "vidr", "imc", "im6r", "im6"]
+OUT_MID = 0.81
+COLUMNS = ["v(vin)", "v(out)", "vid", "xcore.rout", "vidr"]
+QUANTITIES = {
+    "mc": ("id", "vds", "vdsat"),
+    "m6r": ("id", "vds", "vdsat"),
+    "m6": ("id",),
+    "pair": ("vds", "vdsat"),
+}
 
 
 def load(path):
     # wrdata with a single scale prints the sweep first, then one column a vector
     data = table.read(path, ["v-sweep"] + COLUMNS, "dc", 50)
-    return dict(zip(COLUMNS, data[:, 1:].T))
+    return data[:, 0], dict(zip(COLUMNS, data[:, 1:].T))
 
 
 def effective_gain_db(vin, vid):
@@ -50,20 +61,69 @@ def swing(vin, out):
     return out[low], out[high], low == 0, high == len(out) - 1
 
 
-def figures(path):
-    data = load(path)
+def headroom_at(vin, margin, target):
+    """Smallest margin over the devices (rows) at an input, interpolated along the sweep."""
+    if not vin[0] <= target <= vin[-1]:
+        raise SystemExit(f"dc: the sweep ({vin[0]:.3f} V to {vin[-1]:.3f} V) misses the input {target} V")
+    return min(np.interp(target, vin, row) for row in margin)
+
+
+def offset_at_mid(vin, out, difference):
+    """Input difference where the output crosses mid-code, interpolated on the output."""
+    mask = (2 * vin >= 0.5) & (2 * vin <= 1.1)
+    rising = out[mask]
+    if np.any(np.diff(rising) <= 0):
+        raise SystemExit("dc: the output does not rise monotonically about mid-code")
+    if not rising[0] <= OUT_MID <= rising[-1]:
+        raise SystemExit(f"dc: the output ({rising[0]:.3f} V to {rising[-1]:.3f} V) misses {OUT_MID} V")
+    return np.interp(OUT_MID, rising, difference[mask])
+
+
+def figures(path, device_path):
+    sweep, data = load(path)
+    if np.any(np.diff(sweep) <= 0):
+        raise SystemExit(f"dc: the sweep of {path} does not rise")
     vin, out = data["v(vin)"], data["v(out)"]
-    mask = (2 * vin >= OUT_LOW) & (2 * vin <= OUT_HIGH)
+    if np.any(np.diff(vin) <= 0):
+        raise SystemExit(f"dc: v(vin) does not rise along the sweep in {path}")
     low, high, low_open, high_open = swing(vin, out)
+
+    # device quantities come from a coarser sweep of the source over the range alone
+    device_sweep, roles = table.read_devices(device_path, "v-sweep", QUANTITIES, "dc", 5)
+    if np.any(np.diff(device_sweep) <= 0):
+        raise SystemExit(f"dc: the sweep of {device_path} does not rise")
+    if device_sweep[0] > OUT_LOW / 2 + 1e-9 or device_sweep[-1] < OUT_HIGH / 2 - 1e-9:
+        raise SystemExit(f"dc: the sweep of {device_path} does not span the inputs {OUT_LOW / 2} V to {OUT_HIGH / 2} V")
+    mask = (2 * device_sweep >= OUT_LOW - 1e-9) & (2 * device_sweep <= OUT_HIGH + 1e-9)
+
+    # PMOS currents over the range, every finger of a role
+    current = {role: np.sum(np.abs(roles[role]["id"]), axis=0) for role in ("mc", "m6r", "m6")}
+
+    # V_SD - V_DS(sat): the signs of vds and vdsat follow the device's type and terminal order
+    margin = {role: np.abs(roles[role]["vds"]) - np.abs(roles[role]["vdsat"])
+              for role in ("mc", "m6r", "pair")}
+
+    main_offset = offset_at_mid(vin, out, data["vid"])
+    replica_offset = offset_at_mid(vin, out, data["vidr"])
     result = {
         "gain_db": effective_gain_db(vin, data["vid"]),
         "replica_gain_db": effective_gain_db(vin, data["vidr"]),
         "swing_low_v": low,
         "swing_high_v": high,
-        # currents of the PMOS devices, source to drain, over the output range
-        "mc_min_ma": 3e3 * np.min(np.abs(data["imc"][mask])),
-        "m6r_min_ma": 1e3 * np.min(np.abs(data["im6r"][mask])),
-        "m6_min_ma": 3e3 * np.min(np.abs(data["im6"][mask])),
+        "mc_min_ma": 1e3 * np.min(current["mc"][mask]),
+        "m6r_min_ma": 1e3 * np.min(current["m6r"][mask]),
+        "m6_min_ma": 1e3 * np.min(current["m6"][mask]),
+        "mc_sat_low_v": headroom_at(device_sweep, margin["mc"], OUT_LOW / 2),
+        "mc_sat_high_v": headroom_at(device_sweep, margin["mc"], OUT_HIGH / 2),
+        "m6r_sat_low_v": headroom_at(device_sweep, margin["m6r"], OUT_LOW / 2),
+        "m6r_sat_high_v": headroom_at(device_sweep, margin["m6r"], OUT_HIGH / 2),
+        "pair_sat_low_v": headroom_at(device_sweep, margin["pair"], OUT_LOW / 2),
+        "pair_sat_high_v": headroom_at(device_sweep, margin["pair"], OUT_HIGH / 2),
+        "main_offset_mv": 1e3 * main_offset,
+        "replica_offset_mv": 1e3 * replica_offset,
+        "replica_offset_abs_mv": 1e3 * abs(replica_offset),
+        # how far rout sits from out, referred to the input
+        "replica_offset_excess_mv": 1e3 * abs(replica_offset - main_offset),
     }
     notes = []
     if low_open:
@@ -73,10 +133,17 @@ def figures(path):
     return result, notes
 
 
+def run():
+    setting = bench.setting()
+    deck, _ = bench.build(TEMPLATE, setting, "core", "xcore", QUANTITIES, DEVICE_FILE)
+    bench.simulate(deck, setting.folder)
+    return setting.folder
+
+
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "dc.txt")
-    result, notes = figures(path)
+    # with a folder, only the figures of an earlier run
+    folder = argv[1] if len(argv) > 1 else run()
+    result, notes = figures(os.path.join(folder, DATA_FILE), os.path.join(folder, DEVICE_FILE))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     for note in notes:

@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+import devices
+
 GROUPS = (
     ("ladder", ".xladder."),
     ("switches", ".xsw"),
@@ -36,8 +38,48 @@ def load(path):
     return table
 
 
-def split(table):
-    """Total density and the root-sum-square of each group's devices, in V/rtHz."""
+CORE = "xdut.xcore"
+DIVIDER_NETS = ({"out", "fbm"}, {"fbm", "vss"})
+REPLICA_NETS = {"rout", "rn1", "fbr", "inr"}
+
+
+def core_groups(netlist):
+    """Block of each device of a flat (extracted) core, found by its nets: {path: group}.
+
+    An extracted core has no instance names to group by. The main divider is the resistors
+    between out, fbm and vss; the replica is every device on one of its own nets, but for Mc,
+    which belongs to the main output stage. An empty map means a hierarchical core.
+    """
+    library = devices.read([netlist])
+    if "core" not in library or not devices.is_flat(library, "core"):
+        return {}
+    groups = {}
+    for device in devices.flatten(library, "core", CORE):
+        nets = set(device.nets[:2]) if "res_" in device.model else set(device.nets)
+        if "res_" in device.model and nets in DIVIDER_NETS:
+            groups[device.path] = "divider"
+        elif devices.ROLES["mc"].matches(device):
+            groups[device.path] = "amplifier"
+        elif nets & REPLICA_NETS or any(net.startswith(("xrep_", "xfbr_")) for net in nets):
+            groups[device.path] = "replica"
+        else:
+            groups[device.path] = "amplifier"
+    return groups
+
+
+def group_of(name, groups):
+    for path, group in groups.items():
+        if f".{path}." in name:
+            return group
+    return next((label for label, key in GROUPS if key in name), "bench")
+
+
+def split(table, groups=None):
+    """Total density and the root-sum-square of each group's devices, in V/rtHz.
+
+    groups: block of each device path of a flat core (core_groups); names decide elsewhere.
+    """
+    groups = groups or {}
     shares = {name: 0.0 for name, _ in GROUPS}
     shares["bench"] = 0.0
     for name, value in table.items():
@@ -45,8 +87,7 @@ def split(table):
             continue
         if value < 0 or not np.isfinite(value):
             raise SystemExit(f"noise: bad density {value} for {name}")
-        group = next((label for label, key in GROUPS if key in name), "bench")
-        shares[group] += value ** 2
+        shares[group_of(name, groups)] += value ** 2
     total = table["onoise_spectrum"]
     if not np.isfinite(total) or total <= 0:
         raise SystemExit(f"noise: bad total density {total}")
@@ -56,7 +97,10 @@ def split(table):
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "noise.txt")
-    total, shares = split(load(path))
+    netlist = os.path.join(os.path.dirname(os.path.abspath(path)), "cells.spice")
+    if not os.path.isfile(netlist):
+        raise SystemExit(f"noise: no netlist {netlist} beside the data")
+    total, shares = split(load(path), core_groups(netlist))
     print(f"out_nv = {total * 1e9:.6g}")
     for name, value in shares.items():
         print(f"{name}_nv = {value * 1e9:.6g}")

@@ -1,23 +1,32 @@
-"""Full-scale settling times of the settle bench, split into slewing and linear parts."""
+"""settle bench: full-scale settling times, split into slewing and linear parts, and M6's current."""
 import os
 import sys
 
 import numpy as np
 
+import bench
 import table
 
+TEMPLATE = os.path.join(bench.ROOT, "benches", "settle.sp")
+DATA_FILE = "settle.txt"
+DEVICE_FILE = "settle_devices.txt"
+QUANTITIES = {"m6": ("id",)}
 LSB = (0.71 - 0.1) * 2 / 256
 RISE_AT = 2.0e-6
 FALL_AT = 3.0e-6
 END_AT = 4.0e-6
 
 
-def load(path):
-    data = table.read(path, ["time", "v(code)", "v(out)", "im6"], "settle", 100)
+def load(path, device_path):
+    data = table.read(path, ["time", "v(code)", "v(out)"], "settle", 100)
     time = data[:, 0]
     if np.any(np.diff(time) < 0) or time[0] > RISE_AT - 0.2e-6 or time[-1] < END_AT - 1e-9:
         raise SystemExit(f"settle: time axis does not span the steps in {path}")
-    return time, data[:, 2], data[:, 3]
+    device_time, roles = table.read_devices(device_path, "time", QUANTITIES, "settle", 100)
+    if len(device_time) != len(time) or not np.allclose(device_time, time, rtol=0, atol=1e-15):
+        raise SystemExit(f"settle: {path} and {device_path} hold different time axes")
+    # every finger of M6, source to drain
+    return time, data[:, 2], np.sum(np.abs(roles["m6"]["id"]), axis=0)
 
 
 def settling(time, out, start, stop, band=0.5 * LSB):
@@ -46,8 +55,8 @@ def settling(time, out, start, stop, band=0.5 * LSB):
     return exit_time - start, slew_time, abs(step)
 
 
-def figures(path):
-    time, out, m6 = load(path)
+def figures(path, device_path):
+    time, out, m6 = load(path, device_path)
     rise, rise_slew, rise_step = settling(time, out, RISE_AT, FALL_AT)
     fall, fall_slew, fall_step = settling(time, out, FALL_AT, END_AT)
     fall_window = (time >= FALL_AT) & (time <= END_AT)
@@ -59,15 +68,21 @@ def figures(path):
         "fall_slew_ns": fall_slew * 1e9,
         "fall_linear_ns": (fall - fall_slew) * 1e9,
         "step_v": min(rise_step, fall_step),
-        # fixed output device current, three units, source to drain
-        "m6_fall_min_ma": 3e3 * np.min(np.abs(m6[fall_window])),
+        "m6_fall_min_ma": 1e3 * np.min(m6[fall_window]),
     }
 
 
+def run():
+    setting = bench.setting()
+    deck, _ = bench.build(TEMPLATE, setting, "core", "xdut.xcore", QUANTITIES, DEVICE_FILE)
+    bench.simulate(deck, setting.folder)
+    return setting.folder
+
+
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "settle.txt")
-    for name, value in figures(path).items():
+    # with a folder, only the figures of an earlier run
+    folder = argv[1] if len(argv) > 1 else run()
+    for name, value in figures(os.path.join(folder, DATA_FILE), os.path.join(folder, DEVICE_FILE)).items():
         print(f"{name} = {value:.6g}")
 
 

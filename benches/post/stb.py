@@ -1,4 +1,4 @@
-"""Phase margin of the main and replica loops from Tian's two AC injections."""
+"""Phase margins of the main and replica loops by Tian's injections, and amp_main's gain in its loop."""
 import os
 import sys
 
@@ -6,6 +6,8 @@ import numpy as np
 
 CODES = (128, 0, 255)
 LOOPS = ("main", "replica")
+LOWEST_HZ = 1e3
+FEEDBACK = 0.5
 
 
 def read_complex(path, columns):
@@ -57,8 +59,16 @@ def phase_margin(frequency, gain):
     return 180 + phase_at, crossover
 
 
+def amplifier_gain_db(frequency, gain):
+    """amp_main's gain in the circuit: the loop gain at the lowest frequency over the feedback factor."""
+    if abs(frequency[0] / LOWEST_HZ - 1) > 0.01:
+        raise SystemExit(f"stb: the sweep starts at {frequency[0]:.4g} Hz, not {LOWEST_HZ:.4g} Hz")
+    return 20 * np.log10(np.abs(gain[0]) / FEEDBACK)
+
+
 def figures(folder):
     result = {}
+    amplifier = []
     for loop in LOOPS:
         margins = []
         for code in CODES:
@@ -66,11 +76,16 @@ def figures(folder):
             frequency_i, (probe_i,) = read_complex(os.path.join(folder, f"stb_{loop}_{code}_i.txt"), 1)
             if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
                 raise SystemExit(f"stb: the two {loop} runs at code {code} differ in frequency")
-            margin, crossover = phase_margin(frequency, loop_gain(tap_v, input_v, probe_i))
+            gain = loop_gain(tap_v, input_v, probe_i)
+            margin, crossover = phase_margin(frequency, gain)
             margins.append(margin)
             result[f"{loop}_pm_code{code}_deg"] = margin
             result[f"{loop}_ugf_code{code}_mhz"] = crossover / 1e6
+            if loop == "main":
+                amplifier.append(amplifier_gain_db(frequency, gain))
+                result[f"a_m_code{code}_db"] = amplifier[-1]
         result["pm_deg" if loop == "main" else "replica_pm_deg"] = min(margins)
+    result["a_m_db"] = min(amplifier)
     return result
 
 
