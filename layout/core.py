@@ -1,0 +1,673 @@
+#!/usr/bin/env python3
+"""Layout of the rdac8 output core (cell core of analog/core.sp), written with gdstk."""
+import argparse
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+
+@dataclass(frozen=True)
+class Mos:
+    device: str
+    length: float
+    finger: float
+    fingers: int
+
+
+# Device sizes of analog/*.sp, fingers of one unit
+
+TAIL = Mos("pfet_01v8", 1.0, 10.0, 10)
+PAIR = Mos("pfet_01v8_lvt", 0.6, 12.0, 6)
+DIODE_LOAD = Mos("nfet_01v8_lvt", 2.0, 7.0, 8)
+NMOS_MIRROR = Mos("nfet_01v8_lvt", 2.0, 7.0, 8)
+PMOS_MIRROR = Mos("pfet_01v8", 1.0, 10.0, 3)
+OUTPUT = Mos("pfet_01v8", 0.5, 10.0, 10)
+OUTPUT_DUMMY = Mos("pfet_01v8", 0.5, 10.0, 10)
+DUMMY_DIODE = Mos("pfet_01v8", 0.5, 10.0, 4)
+DUMMY_SINK = Mos("nfet_01v8", 0.5, 5.0, 4)
+SINK = Mos("nfet_01v8", 0.5, 5.0, 38)
+COUPLING = Mos("pfet_01v8", 0.5, 10.0, 48)
+REPLICA_OUTPUT = Mos("pfet_01v8", 0.5, 10.0, 48)
+MAIN_UNITS = 3
+COUPLING_UNITS = 3
+
+RESISTOR_WIDTH = 2.85
+NULLING_LENGTH = 6.65
+REPLICA_NULLING_LENGTH = 13.3
+FEEDBACK_LENGTH = 86.55
+REPLICA_FEEDBACK_LENGTH = 86.55
+REPLICA_LOAD_LENGTH = 51.43
+MILLER_SIDE = 34.0
+REPLICA_MILLER_SIDE = 28.0
+
+# Resistor array from the top: label, length, left net, right net, replica.
+# Series joints (f1, f2, g1, g2) sit on the same side of both rows they join.
+ARRAY = [
+    ("dummy", FEEDBACK_LENGTH, "vss", "vss", False),
+    ("Rlh", REPLICA_LOAD_LENGTH, "vdd", "rout", True),
+    ("Rf_r", REPLICA_FEEDBACK_LENGTH, "rout", "f1", True),
+    ("Rg_r", REPLICA_FEEDBACK_LENGTH, "g1", "fbr", True),
+    ("Rg_r", REPLICA_FEEDBACK_LENGTH, "g1", "g2", True),
+    ("Rf", FEEDBACK_LENGTH, "out", "fbm", False),
+    ("Rg", FEEDBACK_LENGTH, "vss", "fbm", False),
+    ("Rf_r", REPLICA_FEEDBACK_LENGTH, "f2", "f1", True),
+    ("Rf_r", REPLICA_FEEDBACK_LENGTH, "f2", "fbr", True),
+    ("Rg_r", REPLICA_FEEDBACK_LENGTH, "vss", "g2", True),
+    ("Rll", REPLICA_LOAD_LENGTH, "vss", "rout", True),
+    ("dummy", FEEDBACK_LENGTH, "vss", "vss", False),
+]
+
+# Miller row from the left: label, capacitor side, nulling resistor, first-stage node, output, replica
+MILLER = [
+    ("Cc", MILLER_SIDE, NULLING_LENGTH, "n1m", "out", False),
+    ("Cc", MILLER_SIDE, NULLING_LENGTH, "n1m", "out", False),
+    ("Cc_r", REPLICA_MILLER_SIDE, REPLICA_NULLING_LENGTH, "rn1", "rout", True),
+    ("Cc", MILLER_SIDE, NULLING_LENGTH, "n1m", "out", False),
+]
+
+# Placement, in um
+
+DUMMY_FINGERS = 2
+ISLAND_GAP = 1.0
+FAMILY_GAP = 2.0
+SIGNAL_WIDTH = 0.5
+TRACK_WIDTH = {"out": 1.0, "rout": 1.0}
+TRACK_SPACE = 0.4
+TRUNK_WIDTH = {"vss": 2.0, "vdd": 2.0, "out": 1.0, "rout": 1.0}
+TRUNK_SPACE = 0.6
+CHANNEL_GAP = 2.0
+RESISTOR_SPACE = 1.0
+MIM_SPACE = 2.4
+SECTION_GAP = 2.0
+PORTS = ["vin", "out", "fbm", "inm", "fbr", "inr", "vbp", "vbn", "vdd", "vss"]
+
+# Channel trunks, outermost first
+TRUNKS = ["vss", "vdd", "out", "rout", "vbn", "vbp", "vin", "inm", "inr", "fbm", "fbr", "n1m", "rn1",
+          "vdum", "ma_m", "ma_r", "dp_m", "dn_m", "dp_r", "dn_r", "tail_m", "tail_r"]
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "poly_res": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# Geometry in nm, from the kit's rules and its own device cells
+GRID = 5
+CONTACT = 170
+CONTACT_END = 80
+LICON_PITCH = 340
+MCON_PITCH = 360
+SD = CONTACT + 2 * 60
+ENDCAP = 150
+BAR_LOW = 170
+BAR_CONTACT = 250
+BAR_HIGH = 500
+STRIP = 260
+STUB_OFFSET = 400
+VIA_REACH = 160
+TAP_HEIGHT = 410
+TAP_CONTACT = 120
+RAIL_HEIGHT = 800
+IMPLANT = 125
+LVT_ENCLOSURE = 180
+NWELL_MARGIN = 1000
+VIA = {"via1": (150, 170, 85), "via2": (200, 200, 85), "via3": (200, 200, 90)}
+PAD = 500
+HEAD = 2080
+SLOT = (190, 2000)
+SLOT_CENTRES = (-1065, -355, 355, 1065)
+RPM_ENCLOSURE = 200
+NPC_ENCLOSURE = 95
+RESISTOR_PSDM = 775
+PLATE_MARGIN = 200
+TOP_VIA_PITCH = 2000
+NULLING_INSET = 2000
+NULLING_RISE = 2500
+TAB_INSET = 3000
+
+
+def nm(um):
+    return int(round(um * 1000 / GRID)) * GRID
+
+
+def snap(value):
+    return (value // GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        if x0 == x1 or y0 == y1:
+            return
+        if any(value % GRID for value in (x0, y0, x1, y1)):
+            raise ValueError(f"{layer} box off the {GRID} nm grid: {(x0, y0, x1, y1)}")
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=number, datatype=datatype))
+
+    def text(self, layer, text, x, y):
+        number, texttype = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=texttype))
+
+
+def fill(d, layer, x0, y0, x1, y1, size, pitch):
+    """Squares of one cut layer centred in the box, at least one."""
+    columns = max(1, (x1 - x0 - size) // pitch + 1)
+    rows = max(1, (y1 - y0 - size) // pitch + 1)
+    left = x0 + snap((x1 - x0 - size - (columns - 1) * pitch) // 2)
+    bottom = y0 + snap((y1 - y0 - size - (rows - 1) * pitch) // 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            d.box(layer, x, y, x + size, y + size)
+
+
+def vias(d, layer, x0, y0, x1, y1):
+    size, space, enclosure = VIA[layer]
+    fill(d, layer, x0 + enclosure, y0 + enclosure, x1 - enclosure, y1 - enclosure, size, size + space)
+
+
+def via_stack(d, x, y, lower, upper, width=PAD, height=PAD):
+    metals = ["met1", "met2", "met3", "met4"]
+    x0, y0 = snap(x - width // 2), snap(y - height // 2)
+    x1, y1 = x0 + width, y0 + height
+    first, last = metals.index(lower), metals.index(upper)
+    for level in range(first, last + 1):
+        d.box(metals[level], x0, y0, x1, y1)
+    for level in range(first, last):
+        vias(d, f"via{level + 1}", x0, y0, x1, y1)
+
+
+# Devices
+
+def mosfet(d, spec, x, y, fingers, source_end, drain_end, gate_end):
+    """Multi-finger MOSFET with its diffusion's lower left corner at (x, y) and vertical gates.
+
+    Strips run source, drain, source from the left, each on met1 from the diffusion to the y given for
+    its terminal. The gate leaves through a poly bar and li strap above the diffusion to a met1 stub
+    right of it. Returns the strips' x by terminal, the stub's x and the diffusion's right edge.
+    """
+    length, width = nm(spec.length), nm(spec.finger)
+    pitch = length + SD
+    right = x + fingers * length + (fingers + 1) * SD
+    top = y + width
+    d.box("diff", x, y, right, top)
+
+    # source and drain strips
+    count = (width - 2 * CONTACT_END - CONTACT) // LICON_PITCH + 1
+    first = y + snap((width - CONTACT - (count - 1) * LICON_PITCH) // 2)
+    li_low, li_high = first - CONTACT_END, first + (count - 1) * LICON_PITCH + CONTACT + CONTACT_END
+    strips = {"source": [], "drain": []}
+    for k in range(fingers + 1):
+        centre = x + SD // 2 + k * pitch
+        terminal = "source" if k % 2 == 0 else "drain"
+        strips[terminal].append(centre)
+        for n in range(count):
+            d.box("licon", centre - 85, first + n * LICON_PITCH, centre + 85, first + n * LICON_PITCH + CONTACT)
+        d.box("li", centre - 85, li_low, centre + 85, li_high)
+        fill(d, "mcon", centre - 85, li_low, centre + 85, li_high, CONTACT, MCON_PITCH)
+        end = source_end if terminal == "source" else drain_end
+        d.box("met1", centre - STRIP // 2, min(end, li_low), centre + STRIP // 2, max(end, li_high))
+
+    # gates and poly bar
+    contact = top + BAR_CONTACT
+    for k in range(fingers):
+        left = x + SD + k * pitch
+        d.box("poly", left, y - ENDCAP, left + length, top + BAR_HIGH)
+        middle = left + length // 2
+        d.box("licon", middle - 85, contact, middle + 85, contact + CONTACT)
+    d.box("poly", x + SD, top + BAR_LOW, right - SD, top + BAR_HIGH)
+    first_gate, last_gate = x + SD + length // 2, right - SD - length // 2
+    d.box("npc", first_gate - 185, contact - 100, last_gate + 185, contact + CONTACT + 100)
+
+    # gate stub
+    stub = right + STUB_OFFSET
+    d.box("li", first_gate - 165, contact, stub + 85, contact + CONTACT)
+    d.box("mcon", stub - 85, contact, stub + 85, contact + CONTACT)
+    d.box("met1", stub - STRIP // 2, min(gate_end, contact - 60), stub + STRIP // 2,
+          max(gate_end, contact + CONTACT + 60))
+
+    # implants
+    d.box("psdm" if spec.device.startswith("pfet") else "nsdm", x - IMPLANT, y - IMPLANT, right + IMPLANT,
+          top + IMPLANT)
+    if spec.device.endswith("_lvt"):
+        d.box("lvtn", x - LVT_ENCLOSURE, y - LVT_ENCLOSURE, right + LVT_ENCLOSURE, top + LVT_ENCLOSURE)
+    return strips, stub, right
+
+
+def tap_strip(d, well, x0, x1, y):
+    """Body tap along [x0, x1] with li and met1 over it: "n" in the well, "p" in the substrate."""
+    d.box("tap", x0, y, x1, y + TAP_HEIGHT)
+    fill(d, "licon", x0 + 80, y + TAP_CONTACT, x1 - 80, y + TAP_CONTACT + CONTACT, CONTACT, LICON_PITCH)
+    d.box("li", x0, y, x1, y + TAP_HEIGHT)
+    fill(d, "mcon", x0 + 80, y + TAP_CONTACT, x1 - 80, y + TAP_CONTACT + CONTACT, CONTACT, MCON_PITCH)
+    d.box("met1", x0, y, x1, y + TAP_HEIGHT)
+    d.box("nsdm" if well == "n" else "psdm", x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, y + TAP_HEIGHT + IMPLANT)
+
+
+def resistor(d, x, y, length, vertical=False, implants=True):
+    """res_high_po, 2.85 um wide, body from (x, y) along x (along y if vertical).
+
+    Returns the met1 boxes of its heads, the one at (x, y) first.
+    """
+    width, body = nm(RESISTOR_WIDTH), nm(length)
+
+    def place(a0, b0, a1, b1):
+        # a along the body, b across it
+        if vertical:
+            return x + b0, y + a0, x + b1, y + a1
+        return x + a0, y + b0, x + a1, y + b1
+
+    def put(layer, *box):
+        d.box(layer, *place(*box))
+
+    put("poly", -HEAD, 0, body + HEAD, width)
+    put("poly_res", 0, 0, body, width)
+    heads = []
+    for start, sign in ((0, -1), (body, 1)):
+        for centre in SLOT_CENTRES:
+            middle = width // 2 + centre
+            put("licon", start, middle - SLOT[0] // 2, start + sign * SLOT[1], middle + SLOT[0] // 2)
+        outer = start + sign * HEAD
+        put("li", start - sign * CONTACT_END, 0, outer, width)
+        metal = place(start - sign * 25, 20, outer - sign * 60, width - 20)
+        d.box("met1", *metal)
+        metal = (min(metal[0], metal[2]), min(metal[1], metal[3]), max(metal[0], metal[2]), max(metal[1], metal[3]))
+        fill(d, "mcon", metal[0] + 60, metal[1] + 60, metal[2] - 60, metal[3] - 60, CONTACT, MCON_PITCH)
+        heads.append(metal)
+    if implants:
+        for layer, margin in (("npc", NPC_ENCLOSURE), ("rpm", RPM_ENCLOSURE), ("psdm", RESISTOR_PSDM)):
+            put(layer, -HEAD - margin, -margin, body + HEAD + margin, width + margin)
+    return heads
+
+
+def mim(d, x, y, side):
+    """cap_mim_m3_1 with a square capm of the given side from (x, y); returns its met4 top plate."""
+    size = nm(side)
+    d.box("met3", x - PLATE_MARGIN, y - PLATE_MARGIN, x + size + PLATE_MARGIN, y + size + PLATE_MARGIN)
+    d.box("capm", x, y, x + size, y + size)
+    top = (x + PLATE_MARGIN, y + PLATE_MARGIN, x + size - PLATE_MARGIN, y + size - PLATE_MARGIN)
+    d.box("met4", *top)
+    fill(d, "via3", top[0] + 100, top[1] + 100, top[2] - 100, top[3] - 100, 200, TOP_VIA_PITCH)
+    return top
+
+
+# Device rows
+
+@dataclass
+class Island:
+    label: str
+    spec: Mos
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+    replica: bool = False
+    dummy: bool = False
+
+
+@dataclass
+class Part:
+    label: str
+    spec: Mos
+    units: int
+    drain: str
+    gate: str
+    source: str
+    replica: bool = False
+
+    def island(self, fingers):
+        return Island(self.label, self.spec, fingers, self.drain, self.gate, self.source, self.replica)
+
+    def halves(self, larger_first=True):
+        total = self.spec.fingers * self.units
+        big, small = (total + 1) // 2, total // 2
+        return (big, small) if larger_first else (small, big)
+
+
+def merged(islands):
+    """Neighbours that are the same device share one diffusion."""
+    result = []
+    for island in islands:
+        if island.fingers == 0:
+            continue
+        last = result[-1] if result else None
+        if last and (last.label, last.spec, last.drain, last.gate, last.source) == (
+                island.label, island.spec, island.drain, island.gate, island.source):
+            last.fingers += island.fingers
+        else:
+            result.append(Island(**vars(island)))
+    return result
+
+
+def with_dummies(islands, rail):
+    ends = [Island("dummy", islands[index].spec, DUMMY_FINGERS, rail, rail, rail, dummy=True) for index in (0, -1)]
+    return [ends[0]] + islands + [ends[1]]
+
+
+def single_family(main, replica, rail, extras=()):
+    """Halves of the main device either side of the replica's: M R R M."""
+    main_left, main_right = main.halves()
+    replica_left, replica_right = replica.halves()
+    islands = [part.island(part.spec.fingers * part.units) for part in extras]
+    islands += [main.island(main_left), replica.island(replica_left), replica.island(replica_right),
+                main.island(main_right)]
+    return with_dummies(merged(islands), rail)
+
+
+def pair_family(first, second, replica_first, replica_second, rail):
+    """Two devices crossed ABBA, main halves outside and replica halves inside: A B a b b a B A.
+
+    With an odd finger count the larger half of A goes left and that of B right. That keeps the main
+    and replica centroids together, while A and B end up about one finger pitch apart.
+    """
+    a_left, a_right = first.halves(True)
+    b_left, b_right = second.halves(False)
+    ra_left, ra_right = replica_first.halves(True)
+    rb_left, rb_right = replica_second.halves(False)
+    islands = [first.island(a_left), second.island(b_left), replica_first.island(ra_left),
+               replica_second.island(rb_left), replica_second.island(rb_right), replica_first.island(ra_right),
+               second.island(b_right), first.island(a_right)]
+    return with_dummies(merged(islands), rail)
+
+
+def rows():
+    """Rows from the top: name, well, rail, families, nets above the row and nets below it."""
+    coupling = single_family(Part("Mc", COUPLING, COUPLING_UNITS, "out", "rn1", "vdd"),
+                             Part("M6r", REPLICA_OUTPUT, 1, "rout", "rn1", "vdd", True), "vdd")
+    output = single_family(Part("M6", OUTPUT, MAIN_UNITS, "out", "n1m", "vdd"),
+                           Part("Mdr", OUTPUT_DUMMY, 1, "rout", "vdum", "vdd", True), "vdd",
+                           extras=[Part("Mdd", DUMMY_DIODE, 1, "vdum", "vdum", "vdd", True)])
+    pmos_mirror = pair_family(Part("M5a", PMOS_MIRROR, MAIN_UNITS, "ma_m", "ma_m", "vdd"),
+                              Part("M5b", PMOS_MIRROR, MAIN_UNITS, "n1m", "ma_m", "vdd"),
+                              Part("M5a", PMOS_MIRROR, 1, "ma_r", "ma_r", "vdd", True),
+                              Part("M5b", PMOS_MIRROR, 1, "rn1", "ma_r", "vdd", True), "vdd")
+    tail = single_family(Part("Mt", TAIL, MAIN_UNITS, "tail_m", "vbp", "vdd"),
+                         Part("Mt", TAIL, 1, "tail_r", "vbp", "vdd", True), "vdd")
+    pair = pair_family(Part("M1p", PAIR, MAIN_UNITS, "dp_m", "vin", "tail_m"),
+                       Part("M1n", PAIR, MAIN_UNITS, "dn_m", "inm", "tail_m"),
+                       Part("M1p", PAIR, 1, "dp_r", "vin", "tail_r", True),
+                       Part("M1n", PAIR, 1, "dn_r", "inr", "tail_r", True), "vdd")
+    load_p = pair_family(Part("M3p", DIODE_LOAD, MAIN_UNITS, "dp_m", "dp_m", "vss"),
+                         Part("M4p", NMOS_MIRROR, MAIN_UNITS, "ma_m", "dp_m", "vss"),
+                         Part("M3p", DIODE_LOAD, 1, "dp_r", "dp_r", "vss", True),
+                         Part("M4p", NMOS_MIRROR, 1, "ma_r", "dp_r", "vss", True), "vss")
+    load_n = pair_family(Part("M3n", DIODE_LOAD, MAIN_UNITS, "dn_m", "dn_m", "vss"),
+                         Part("M4n", NMOS_MIRROR, MAIN_UNITS, "n1m", "dn_m", "vss"),
+                         Part("M3n", DIODE_LOAD, 1, "dn_r", "dn_r", "vss", True),
+                         Part("M4n", NMOS_MIRROR, 1, "rn1", "dn_r", "vss", True), "vss")
+    sink = single_family(Part("M8", SINK, MAIN_UNITS, "out", "vbn", "vss"),
+                         Part("M8", SINK, 1, "rout", "vbn", "vss", True), "vss",
+                         extras=[Part("Mds", DUMMY_SINK, 1, "vdum", "vbn", "vss", True)])
+    return [
+        ("coupling", "n", "vdd", [coupling], ["out", "rout", "rn1"], []),
+        ("output", "n", "vdd", [output, pmos_mirror], ["out", "rout", "rn1", "n1m", "vdum", "ma_m", "ma_r"], []),
+        ("input", "n", "vdd", [tail, pair],
+         ["tail_m", "tail_r", "vbp", "dp_m", "dn_m", "dp_r", "dn_r", "vin", "inm", "inr"], ["tail_m", "tail_r"]),
+        ("load_p", "p", "vss", [load_p], ["dp_m", "ma_m", "dp_r", "ma_r"], []),
+        ("load_n", "p", "vss", [load_n], ["dn_m", "n1m", "dn_r", "rn1"], []),
+        ("sink", "p", "vss", [sink], ["out", "rout", "vdum", "vbn"], []),
+    ]
+
+
+def track_width(net):
+    return nm(TRACK_WIDTH.get(net, SIGNAL_WIDTH))
+
+
+def trunk_width(net):
+    return nm(TRUNK_WIDTH.get(net, SIGNAL_WIDTH))
+
+
+class Core:
+    def __init__(self, cell):
+        self.d = Drawing(cell)
+        self.trunk_x = {}
+        self.joins = {net: [] for net in TRUNKS}
+        self.placement = {"rows": [], "devices": [], "resistors": [], "capacitors": []}
+        x = -nm(CHANNEL_GAP)
+        for net in reversed(TRUNKS):
+            self.trunk_x[net] = x - trunk_width(net) // 2
+            x -= trunk_width(net) + nm(TRUNK_SPACE)
+        self.left = x + nm(TRUNK_SPACE)
+
+    def record(self, kind, label, replica, box, **more):
+        self.placement[kind].append({"label": label, "replica": replica, "box": [v / 1000 for v in box], **more})
+
+    def line(self, net, y, x_end, width=None):
+        """met2 line at y from the net's trunk to x_end."""
+        width = width or track_width(net)
+        x, half = self.trunk_x[net], trunk_width(net) // 2
+        self.d.box("met2", x - half, y - width // 2, x_end, y + width // 2)
+        vias(self.d, "via2", x - half, y - width // 2, x + half, y + width // 2)
+        self.joins[net].append(y)
+
+    def rail(self, net, y, x_end):
+        """Supply rail of a row on met1 and met2, from its trunk to x_end."""
+        x, half = self.trunk_x[net], trunk_width(net) // 2
+        for metal in ("met1", "met2"):
+            self.d.box(metal, x - half, y, x_end, y + RAIL_HEIGHT)
+        vias(self.d, "via1", x - half, y, x_end, y + RAIL_HEIGHT)
+        vias(self.d, "via2", x - half, y, x + half, y + RAIL_HEIGHT)
+        self.joins[net].append(y + RAIL_HEIGHT // 2)
+
+    def row(self, name, well, rail, families, top_nets, bottom_nets, y):
+        """One row of families from x = 0 above its rail at y; returns the row's top and right end."""
+        d = self.d
+        placed = []
+        x = 0
+        for family in families:
+            for island in family:
+                placed.append((x, island))
+                x += island.fingers * nm(island.spec.length) + (island.fingers + 1) * SD + nm(ISLAND_GAP)
+            x += nm(FAMILY_GAP) - nm(ISLAND_GAP)
+        right = x - nm(FAMILY_GAP)
+
+        tracks = {}
+        level = y + RAIL_HEIGHT + 500
+        for net in bottom_nets:
+            tracks[("bottom", net)] = level + track_width(net) // 2
+            level += track_width(net) + nm(TRACK_SPACE)
+        diff_y = level + 150 if bottom_nets else level + 50
+        level = diff_y + max(nm(island.spec.finger) for _, island in placed) + 1000
+        for net in top_nets:
+            tracks[("top", net)] = level + track_width(net) // 2
+            level += track_width(net) + nm(TRACK_SPACE)
+        top = level - nm(TRACK_SPACE) + 800
+
+        tap_strip(d, well, -500, right + 500, y + RAIL_HEIGHT - TAP_HEIGHT)
+        self.rail(rail, y, right + 500)
+        reach = {}
+        for x, island in placed:
+            def end(net, side):
+                if island.dummy or net == rail:
+                    return y
+                if (side, net) not in tracks:
+                    raise ValueError(f"row {name} has no {side} track for {net} of {island.label}")
+                return tracks[(side, net)] + (VIA_REACH if side == "top" else -VIA_REACH)
+
+            strips, stub, island_right = mosfet(d, island.spec, x, diff_y, island.fingers,
+                                                end(island.source, "bottom"), end(island.drain, "top"),
+                                                end(island.gate, "top"))
+            self.record("devices", island.label, island.replica,
+                        (x, diff_y, island_right, diff_y + nm(island.spec.finger)), row=name, dummy=island.dummy)
+            if island.dummy:
+                continue
+            crossings = [(strip, island.drain, "top") for strip in strips["drain"]] + [(stub, island.gate, "top")]
+            if island.source != rail:
+                crossings += [(strip, island.source, "bottom") for strip in strips["source"]]
+            for strip, net, side in crossings:
+                centre = tracks[(side, net)]
+                d.box("via1", strip - 75, centre - 75, strip + 75, centre + 75)
+                reach[(side, net)] = max(reach.get((side, net), 0), strip + 300)
+        for (side, net), centre in tracks.items():
+            if (side, net) not in reach:
+                raise ValueError(f"row {name} has a {side} track for {net} that no device uses")
+            self.line(net, centre, reach[(side, net)])
+        self.placement["rows"].append({"name": name, "y": [y / 1000, top / 1000], "right": right / 1000})
+        return top, right
+
+    def head_stub(self, head, x_end, y):
+        """Resistor head's met1 up to a met2 stub at y running to x_end."""
+        self.d.box("met2", *head)
+        vias(self.d, "via1", *head)
+        self.d.box("met2", min(head[0], x_end), y - 250, max(head[2], x_end), y + 250)
+
+    def feedback_array(self, y):
+        """Both dividers and the replica load as one array of horizontal resistors; returns its top and right."""
+        d = self.d
+        width = nm(RESISTOR_WIDTH)
+        pitch = width + nm(RESISTOR_SPACE)
+        half = nm(SIGNAL_WIDTH) // 2
+        right_nets = list(dict.fromkeys(entry[3] for entry in ARRAY))
+
+        # lines under the array for right-hand nets that leave it
+        lines = {}
+        level = y
+        for net in (net for net in right_nets if net in self.trunk_x):
+            lines[net] = level + track_width(net) // 2
+            level += track_width(net) + nm(TRACK_SPACE)
+        bottom = level + RESISTOR_PSDM + 1000
+        body_x = HEAD + RESISTOR_PSDM
+        longest = max(nm(entry[1]) for entry in ARRAY)
+        track_x = {}
+        x = body_x + longest + HEAD + 1500
+        for net in right_nets:
+            track_x[net] = x
+            x += nm(SIGNAL_WIDTH) + nm(TRUNK_SPACE)
+
+        # rows, bottom up
+        joints = {}
+        right_joins = {net: [] for net in right_nets}
+        for index, (label, length, left_net, right_net, replica) in enumerate(reversed(ARRAY)):
+            row_y = bottom + index * pitch
+            centre = row_y + width // 2
+            first, second = resistor(d, body_x, row_y, length, implants=False)
+            self.record("resistors", label, replica, (body_x - HEAD, row_y, body_x + nm(length) + HEAD, row_y + width))
+            if left_net in self.trunk_x:
+                self.head_stub(first, first[2], centre)
+                self.line(left_net, centre, first[0])
+            else:
+                joints.setdefault(left_net, []).append(first)
+            self.head_stub(second, track_x[right_net] + half, centre)
+            vias(d, "via2", track_x[right_net] - half, centre - 250, track_x[right_net] + half, centre + 250)
+            right_joins[right_net].append(centre)
+        top = bottom + len(ARRAY) * pitch - nm(RESISTOR_SPACE)
+
+        # series joints of neighbouring rows, on met1
+        for net, heads in joints.items():
+            if len(heads) != 2 or abs(heads[0][1] - heads[1][1]) != pitch:
+                raise ValueError(f"joint {net} must join two neighbouring rows")
+            d.box("met1", heads[0][0], min(heads[0][1], heads[1][1]), heads[0][2], max(heads[0][3], heads[1][3]))
+
+        # right-hand tracks
+        for net in right_nets:
+            joins = right_joins[net] + ([lines[net]] if net in lines else [])
+            d.box("met3", track_x[net] - half, min(joins) - 250, track_x[net] + half, max(joins) + 250)
+            if net in lines:
+                self.line(net, lines[net], track_x[net] + half)
+                vias(d, "via2", track_x[net] - half, lines[net] - 250, track_x[net] + half, lines[net] + 250)
+
+        for layer, margin in (("npc", NPC_ENCLOSURE), ("rpm", RPM_ENCLOSURE), ("psdm", RESISTOR_PSDM)):
+            d.box(layer, body_x - HEAD - margin, bottom - margin, body_x + longest + HEAD + margin, top + margin)
+        return top + RESISTOR_PSDM, x
+
+    def miller_row(self, y):
+        """Miller capacitors in a row, each with its nulling resistor above it; returns the top and right."""
+        d = self.d
+        plate_low = y + PLATE_MARGIN
+        tallest = max(nm(entry[1]) for entry in MILLER)
+        rz_low = plate_low + tallest + PLATE_MARGIN + NULLING_RISE + HEAD
+        lines = {}
+        level = rz_low + max(nm(entry[2]) for entry in MILLER) + HEAD + 1500
+        for net in ("out", "rout", "n1m", "rn1"):
+            lines[net] = level + track_width(net) // 2
+            level += track_width(net) + nm(TRACK_SPACE)
+
+        reach = {}
+        x = 0
+        for label, side, rz_length, first_stage, output, replica in MILLER:
+            size = nm(side)
+            capm_x = x + PLATE_MARGIN
+            plate = mim(d, capm_x, plate_low, side)
+            self.record("capacitors", label, replica, (capm_x, plate_low, capm_x + size, plate_low + size))
+
+            # nulling resistor, its lower head down to the top plate on met4
+            rz_x = capm_x + NULLING_INSET
+            lower, upper = resistor(d, rz_x, rz_low, rz_length, vertical=True)
+            self.record("resistors", "Rz", replica,
+                        (rz_x, rz_low - HEAD, rz_x + nm(RESISTOR_WIDTH), rz_low + nm(rz_length) + HEAD))
+            middle = snap((lower[0] + lower[2]) // 2)
+            stack = snap((lower[1] + lower[3]) // 2)
+            via_stack(d, middle, stack, "met1", "met4", 1000, 1000)
+            d.box("met4", middle - 500, plate[3] - 1000, middle + 500, stack + 500)
+
+            # upper head to the first-stage node
+            centre = lines[first_stage]
+            d.box("met1", middle - 250, upper[1], middle + 250, centre + 250)
+            vias(d, "via1", middle - 250, centre - 250, middle + 250, centre + 250)
+            reach[first_stage] = max(reach.get(first_stage, 0), middle + 500)
+
+            # bottom plate to the output on met3
+            tab = capm_x + size - TAB_INSET
+            centre = lines[output]
+            d.box("met3", tab - 500, plate_low + size - 1000, tab + 500, centre + 250)
+            vias(d, "via2", tab - 500, centre - 250, tab + 500, centre + 250)
+            reach[output] = max(reach.get(output, 0), tab + 800)
+            x += size + 2 * PLATE_MARGIN + nm(MIM_SPACE)
+        for net, centre in lines.items():
+            self.line(net, centre, reach[net])
+        return level - nm(TRACK_SPACE) + 1000, x
+
+    def trunks(self):
+        for net, joins in self.joins.items():
+            if not joins:
+                raise ValueError(f"trunk {net} joins nothing")
+            x, half = self.trunk_x[net], trunk_width(net) // 2
+            self.d.box("met3", x - half, min(joins) - 500, x + half, max(joins) + 500)
+            if net in PORTS:
+                self.d.text("met3", net, x, max(joins))
+
+    def build(self):
+        y, array_right = self.feedback_array(0)
+        y, miller_right = self.miller_row(y + nm(SECTION_GAP))
+        y += nm(SECTION_GAP)
+        widest = max(array_right, miller_right)
+        well = []
+        for name, kind, rail, families, top_nets, bottom_nets in reversed(rows()):
+            top, right = self.row(name, kind, rail, families, top_nets, bottom_nets, y)
+            if kind == "n":
+                well.append((y, top, right))
+            widest = max(widest, right + 500)
+            y = top
+        self.d.box("nwell", -500 - NWELL_MARGIN, well[0][0], max(right for *_, right in well) + 500 + NWELL_MARGIN,
+                   well[-1][1] - 500)
+        self.trunks()
+        self.placement["left"] = self.left / 1000
+        self.placement["size"] = [(widest - self.left) / 1000, y / 1000]
+        return self.placement
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", type=Path, help="GDS to write; the placement goes beside it as .json")
+    args = parser.parse_args()
+    library = gdstk.Library()
+    placement = Core(library.new_cell("core")).build()
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.gds)
+    args.gds.with_suffix(".json").write_text(json.dumps(placement, indent=1) + "\n")
+    width, height = placement["size"]
+    print(f"core: {width:.1f} um x {height:.1f} um, {args.gds}")
+
+
+if __name__ == "__main__":
+    main()
