@@ -5,6 +5,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/logic.mk
+include mk/crossings.mk
+include mk/layout.mk
 
 .PHONY: all setup build test pytest signoff wall-times budget gmid plots clean
 

@@ -1,0 +1,3 @@
+include = "tests/cases/crossings_included.toml"
+[[corner]
+name = "x"
