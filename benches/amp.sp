@@ -1,4 +1,7 @@
 * rdac8 amp: the main amplifier alone, in gain of two into 1 kOhm and 10 pF
+* amp_main and fb_main from their schematics: the drawn core holds them, so they are no cells of their own
+.include $ROOT/analog/amp_main.sp
+.include $ROOT/analog/fb_main.sp
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 ib 0 ibias 20u

@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first circuit was built, with
-its cause and the fix. Figures are from the schematic, in the bench and
-corner that each entry names.
+Each entry is a design failure met while the circuit was built, with its
+cause and the fix. Figures are from the schematic unless an entry says the
+extracted core, in the bench and corner that each entry names. The entries
+under "Output stage at the crossings" and later come from the runs of
+2026-12-25 that repaired the output stage and drew the core.
 
 Output stage and replica
 ------------------------
@@ -119,3 +121,157 @@ Block benches left out of the sign-off
    reported as missing. The design review's bounds on them are now rows of
    the project's own configuration (``review_*``), on the blocks that exist,
    and the 2026-12-24 run judges them at the three corners.
+
+Output stage at the crossings
+-----------------------------
+
+The crossing names are those of the project's configuration, for example
+ff_lv_hot_rlow for ff, 1.62 V, 85 C with res and cap low.
+
+Mc and M6r in triode at the top of the range
+   At ff_lv_hot_rlow and code 255 the lvt coupling device (3 x 160 um,
+   L = 0.5 um) had 0.195 V across it against a V_DS(sat) of 0.43 V. Mc
+   and M6r then shared current by their V_SD, and with rout 8 mV above
+   out Mc over-supplied and the effective gain fell to 59.3 dB under
+   mismatch (dc bench). Twice the width left V_DS(sat) at 0.29 V. An lvt
+   device at L = 0.35 um and 600 um reached saturation but sat with its
+   gate 0.1 V from vdd at code 0, where the replica's first stage has no
+   room left, and the replica's own gain fell to 24 dB. The gm/ID tables
+   show why lvt is the wrong family here: at V_SD = 0.2 V its g_ds/I_D is
+   1.6 to 3.7 per volt, against 0.35 to 0.5 for pfet_01v8 at L = 0.5 um
+   and 1 uA/um. Mc and M6r are now pfet_01v8, 480 um at L = 0.5 um a
+   unit, which is 20 mV into saturation at ff_lv_hot_rlow and 57 mV at
+   ss_cold (dc bench, ``mc_sat_high_v``, extracted core). The effective
+   gain there is 66.0 dB at the worst of 30 samples (``signoff run`` of
+   2026-12-25, extracted core).
+
+Replica's first stage unbalanced by the driven device
+   With lvt M6r and Mc the replica's driven node sat at vdd less an lvt
+   V_SG, about 0.5 V above its pfet_01v8 mirror diode, and the replica's
+   offset ran from -5 to -13 mV. Making the replica's mirror lvt instead
+   balanced mid-code but let the offset swing from -7 mV to +3 mV over
+   the range, because rn1 moves 0.3 V with the output, and the replica's
+   own gain fell from 53 to 41 dB. The fix above does both jobs: M6r, Mc,
+   M6 and the mirror are all pfet_01v8, so rn1, n1 and the mirror diodes
+   sit within about 0.1 V of each other. The replica's offset at
+   mid-code is within 0.78 mV of the main amplifier's at every corner
+   and crossing (extracted core, worst at ff_hot).
+
+Input pair in triode at code 0
+   At ff_lv_hot_rlow and a 0.1 V input the pair had 0.127 V across it
+   against a V_DS(sat) of 0.145 V. A narrower pair (40 um) raised V_SG but
+   raised V_DS(sat) almost as much, for a 4 mV gain. At L = 0.6 um and
+   72 um (the same W/L) the pair keeps its inversion level and gains
+   about 40 mV of V_SG from the shorter-channel roll-off of lvt, which
+   leaves 11 mV of margin at code 0 there and 60 mV of tail headroom at
+   0.71 V on ss_cold.
+
+Mc current at code 0 under mismatch
+   At ff_hv_cold_rlow the replica load is 0.83 of nominal and pulls more
+   current out of rout, and the smallest Mc current over 30 samples was
+   0.20 mA against the 0.25 mA that the review asks for. The sink unit
+   went from 36 to 38 fingers and the dummy's bias branch from two to
+   four fingers. The same run gives 0.30 mA on the schematic and 0.32 mA
+   on the extracted core, and the mid-code supply current at tt is
+   3.80 mA.
+
+Replica loop margin with the wide output devices
+   Mc and M6r put about 5 pF of gate on rn1, four times the lvt devices'.
+   With the replica's Miller capacitor trimmed to 1.57 pF so that M6
+   keeps its current on a falling step, the replica loop had 54.7 deg at
+   ff_hv_cold_rlow (stb, schematic) and 55.1 deg on the extracted core.
+   The replica's nulling resistor went from 0.9 to 2.7 kOhm, which gives
+   58.5 deg extracted there.
+
+Switch on-resistance at the hot low-supply crossing
+   At ss_lv_hot_rhigh the low-side switch measured 18.8 Ohm and the
+   high-side one 16.4 Ohm (ladder_dc), against 17 Ohm. Hot mobility
+   costs more than the gate drive gains at 1.62 V. The NMOS halves went
+   from 60 to 80 um and from 240 to 280 um, which gives 14.1 Ohm on both
+   sides there.
+
+In-circuit gain of the main amplifier at the ends of the range
+   The review asks for a_m of at least 48 dB in the circuit. Taken from
+   the stb bench's main loop gain at 1 kHz, it is 49 to 52.5 dB at
+   mid-code but 39 to 48 dB at codes 0 and 255, lowest (39.3 dB) at
+   ff_lv_hot_rlow and code 255 (extracted core). At the ends of the range
+   the sink or the output PMOS devices have 0.2 V across them, where even
+   a saturated device has a g_ds/I_D near 0.5 per volt, so the output
+   conductance rises and the second stage's gain falls toward one. That
+   conductance is copied in the replica (M6r, Mdr and the replica's sink
+   see the same voltages at a third of the current), so the enhancement
+   removes it again, and the effective gain stays at 67 dB or more. A
+   longer first-stage mirror (L = 3 um) added 2 to 2.5 dB but cost 9 deg
+   of phase margin (50 deg main, 46 deg replica at ff_hot). The row
+   stays open with its figure in signoff/pending.
+
+Stretch row: effective gain of 74 dB
+   The stretch row asks for 74 dB at every corner and sample. Three
+   attempts were run on the schematic, each with the dc bench at tt,
+   ss_cold and ff_hot under 30 mismatch samples (scratch copies of the
+   circuit, ``signoff sim``, 2026-12-25).
+
+   1. The repaired output stage above. Its worst sample is 69.4 dB
+      (ss_cold), with medians of 73.7 dB at ss_cold and 73.5 dB at
+      ff_hot. On the extracted core (``signoff run`` of 2026-12-25) it is
+      68.5 dB, with medians of 74.2 and 73.2 dB. The poly replica load
+      against the exact 1 kOhm load leaves
+      Delta at +0.09 at ss_cold and -0.13 at ff_hot, and the mid-code a_m
+      of about 51 dB cannot cover 74 dB there.
+   2. A longer first-stage NMOS mirror (L = 3 um, 84 um) to raise a_m.
+      The worst sample rose to 71.6 dB (ss_cold) and 74.2 dB (ff_hot),
+      medians 76.3 and 75.5 dB, but the phase margins fell to 50.2 deg
+      (main) and 46.3 deg (replica) at ff_hot, under the 55 deg binding
+      row. The mirror's pole moves down with its gate area.
+   3. The replica load centred 2.3 % high (52.6 um units), so that Delta
+      is split evenly between the two resistor corners. ff_hot improved
+      (worst 73.9 dB) and ss_cold fell (worst 68.4 dB), since the
+      resistor spread of +-14 % is larger than anything a fixed value
+      can centre.
+
+   The row is still missed. Reaching it would take a replica load that
+   tracks an exact external resistor, or a third gain stage, and the
+   stretch row stays printed with its best figure.
+
+Benches
+-------
+
+Device probes on the extracted core
+   The dc and settle decks read Mc, M6r and M6 through fixed @m probes.
+   In the extracted core every finger is a device of its own, numbered
+   by Magic, so those probes do not exist. The two benches are now
+   command benches that read the netlist that is simulated, find each
+   device by its nets (Mc is any pfet with gate rn1 between out and vdd)
+   and sum or compare over all of its fingers.
+
+Operating points of the extracted core
+   The kit's compatibility mode solves every point of a dc sweep afresh
+   from the starting points. On the extracted core, with starting points
+   on out and n1 alone, half the points fell back on gmin stepping and a
+   dc run took 40 s, a linearity run (256 separate operating points) 4
+   minutes. Starting points on every first-stage node brought the dc run
+   to 10 s. Linearity now steps a code voltage through sixteen dc sweeps
+   of 16 codes, each with starting points at its own output, and takes
+   40 s. Saving device quantities makes every point of a sweep fall back
+   on gmin stepping, so the dc bench reads them on an eleven-point sweep
+   of its own.
+
+Noise shares of the extracted core
+   The noise bench grouped devices by instance name, which gave the
+   divider and the replica a share of zero on the extracted core. A flat
+   core is now grouped by nets (the main divider is the resistors between
+   out, fbm and vss, the replica every device on one of its own nets).
+
+Layout
+------
+
+Tap strip short of a dummy's gate stub
+   On the first test cell a dummy's gate stub ran past the end of its tap
+   strip and met the strip's rail (met1.2). Tap strips and their rails
+   now end 0.5 um past the last stub.
+
+Replica Miller capacitor left open
+   The first LVS of the core found the replica's Miller capacitor with
+   its bottom plate unconnected, because the met3 tab of every plate
+   started at the top of the largest one. Each tab now starts at its own
+   plate.

@@ -4,9 +4,15 @@ Design review
 The plan of rdac8 was reviewed before any design work by reviewers who had
 only the specification and the plan. They worked concrete cases through it
 by hand, with no simulation, and reported the faults that they could show.
-A second reading of the plan added the last row. The table keeps each
-failing case, how it was fixed and which run now shows it. Figures named
-there come from the schematic in the runs that the last column names.
+A second reading of the plan added row 10. Rows 11 to 16 come from a
+review of the first circuit, which read its netlists and waveforms and ran
+it once more at the crossings of the specification's ranges. The table
+keeps each failing case, how it was fixed and which run now shows it.
+Figures in rows 1 to 10 come from the schematic. Those in rows 11 to 16
+come from ``signoff run signoff/rdac8.toml`` of 2026-12-25, with the
+output core extracted (capacitance only) and the ladder, switches and bias
+from their schematics. Crossing names are those of the project's
+configuration (ff_lv_hot_rlow is ff, 1.62 V, 85 C with res and cap low).
 
 .. list-table::
    :header-rows: 1
@@ -66,11 +72,11 @@ there come from the schematic in the runs that the last column names.
      - Delta taken as 1 - 3 G_replica / G_main in the budget. a_m is
        printed by the amp bench and, at the real operating point, as the
        main loop gain of the stb bench.
-     - dc bench, ``gain_db`` at every corner under mismatch; row
-       ``review_amp_gain`` (a_m at least 48 dB) from the amp bench at the
-       three corners; model/budget.py prints Delta at every corner and at
-       res low with -40 C. The run at that crossing is listed in
-       signoff/pending until it is made.
+     - dc bench, ``gain_db`` at every corner under mismatch, and row
+       ``gain_crossings`` at the four crossing corners (ff_hv_cold_rlow is
+       res low at -40 C); row ``review_amp_gain`` moved to the in-circuit
+       a_m (see 13); model/budget.py prints Delta at every corner and
+       crossing.
    * - 6
      - ff_hot: with a fixed bench current the pair's gm/ID falls from 11 to
        7.8 and the GBW to 12.4 MHz, so the linear part of settling grows to
@@ -100,8 +106,8 @@ there come from the schematic in the runs that the last column names.
      - Code 255 at 1.62 V with res low at -40 C: the output PMOS must also
        source the divider's 0.085 mA and the sink's rise.
      - low
-     - Mc is lvt, 480 um at L = 0.5 um, so it sources the whole 2.7 mA at
-       0.2 V from the rail with its gate well above ground.
+     - Mc is pfet_01v8, 3 x 480 um at L = 0.5 um, which sources the
+       whole current at 0.2 V from the rail in saturation (see 11).
      - dc bench ``swing_high_v`` at ss_cold.
    * - 10
      - The drawn core has no configuration that runs DRC and LVS. A spacing
@@ -113,4 +119,69 @@ there come from the schematic in the runs that the last column names.
        (signoff/core.toml) with its layout script, schematic and one row on
        the core alone, so DRC and LVS run on it. The layout fault is
        attached to that configuration.
-     - Not built yet: listed in signoff/pending until the core is drawn.
+     - signoff/core.toml: drc, lvs and pex pass and ``core_gain`` is met
+       at the three corners on the extracted core (73.8 dB worst,
+       ss_cold). Its faults check plants a replica feedback unit drawn
+       short, which LVS catches.
+
+   * - 11
+     - ff_lv_hot_rlow, code 255: Mc has 0.195 V across it against a
+       V_DS(sat) of 0.43 V, so Mc and M6r share current by their V_SD
+       and not 3 to 1. The effective gain is 59.3 dB under mismatch.
+     - high
+     - Mc and M6r are pfet_01v8, 480 um a unit at L = 0.5 um, in
+       saturation at 1.42 V on 1.62 V. The failing crossings are corners
+       of the project's configuration, with the gain row under 30
+       samples.
+     - Rows ``review_mc_saturation`` and ``review_m6r_saturation``
+       (V_SD - V_DS(sat) at least 0 at the top of the range): 15 mV and
+       16 mV worst, ff_lv_hot_rlow. Row ``gain_crossings``: 64.6 dB worst
+       (ss_lv_cold_rlow, sample 21), 66.0 dB at ff_lv_hot_rlow.
+   * - 12
+     - tt, mid-code: the replica's driven node sits 0.5 V above its
+       mirror diode, so its offset is -5 to -22 mV against -0.6 mV for
+       the main amplifier and rout sits 10 to 23 mV above out.
+     - medium
+     - The driven devices are the mirror's device type (pfet_01v8), so
+       rn1 sits near the diode's voltage as n1 does.
+     - Row ``review_replica_offset`` (the replica's offset less the main
+       amplifier's at mid-code, at most 1 mV): 0.78 mV worst (ff_hot).
+   * - 13
+     - The amp bench has no Mc, so it measures a_m at an operating point
+       that never occurs: 57 dB there against 44 to 46 dB in the circuit.
+     - medium
+     - a_m is taken in the circuit from the stb bench's main loop gain at
+       codes 0, 128 and 255, and model/budget.py works the enhancement
+       from it. The review's 48 dB is not reached at the ends of the range
+       (39.3 dB at ff_lv_hot_rlow, code 255), where the output devices
+       have 0.2 V. The conductance that costs it is copied in the replica,
+       so the effective gain stays met.
+     - Row ``review_amp_gain`` (at least 48 dB): missed, 39.3 dB, listed
+       in signoff/pending with its reason; 49.1 to 52.5 dB at mid-code.
+   * - 14
+     - ff_hot and ff_lv_hot_rlow, code 0: the input pair has 0.127 V
+       against a V_DS(sat) of 0.144 V.
+     - medium
+     - The pair at L = 0.6 um and 72 um (same W/L) gains about 40 mV of
+       V_SG at the same inversion level.
+     - Rows ``review_pair_saturation_low`` and
+       ``review_pair_saturation_high``: 11 mV worst at code 0
+       (ff_lv_hot_rlow), 0.52 V at code 255.
+   * - 15
+     - ff_lv_hot_rlow: M6 falls to 0.032 mA on the falling full-scale
+       step and settle_rise grows to 148.6 ns.
+     - medium
+     - Follows from 11 and 12; the replica's Miller capacitor and nulling
+       resistor were set again for the wider output devices.
+     - Row ``review_m6_fall_current`` (at least 0.1 mA) at every corner
+       and crossing: 0.132 mA worst (ss_lv_cold_rlow). Settling 138.9 ns
+       rise and 150.5 ns fall worst (ff_lv_hot_rlow).
+   * - 16
+     - ff_hv_cold_rlow, sample 16: the smallest Mc current is 0.205 mA and
+       M6r 0.070 mA, under the bounds of row 1.
+     - medium
+     - Sink unit from 36 to 38 fingers, the dummy's bias branch from two
+       to four fingers.
+     - Rows ``review_mc_current`` and ``review_m6r_current`` at every
+       corner and crossing under 30 samples: 0.322 mA and 0.107 mA worst
+       (ff_hv_cold_rlow, sample 16).

@@ -1,4 +1,4 @@
-"""Datasheet curves from the run folders of the last `signoff run` (schematic, typical corner)."""
+"""Datasheet curves from the run folders of the last `signoff run` (extracted core, typical corner)."""
 import os
 import sys
 
@@ -34,7 +34,7 @@ def settling():
     for axis, start, title in ((axes[0], 2.0e-6, "rising"), (axes[1], 3.0e-6, "falling")):
         window = (time > start - 20e-9) & (time < start + 250e-9)
         axis.plot((time[window] - start) * 1e9, out[window])
-        axis.set_title(f"code step {title}, tt, schematic")
+        axis.set_title(f"code step {title}, tt, core extracted")
         axis.set_xlabel("time from code edge (ns)")
         axis.grid(True)
     axes[0].set_ylabel("out (V)")
@@ -50,7 +50,7 @@ def transfer():
     axis.plot(np.arange(1, 256), dnl, label="DNL")
     axis.set_xlabel("code")
     axis.set_ylabel("LSB")
-    axis.set_title("endpoint INL and DNL, tt, one mismatch sample, schematic")
+    axis.set_title("endpoint INL and DNL, tt, one mismatch sample, core extracted")
     axis.legend()
     axis.grid(True)
     figure.tight_layout()
@@ -68,7 +68,7 @@ def loop():
     axes[1].semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))))
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")
-    axes[0].set_title("main loop gain at mid-code, tt, schematic")
+    axes[0].set_title("main loop gain at mid-code, tt, core extracted")
     for axis in axes:
         axis.grid(True, which="both")
     figure.tight_layout()

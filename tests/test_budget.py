@@ -46,7 +46,7 @@ def test_main_gain_rule():
 def test_corner_delta_signs():
     assert budget.corner_delta("tt") == pytest.approx(0.0, abs=1e-12)
     assert budget.corner_delta("ss_cold") > 0.05
-    assert budget.corner_delta("res_low_cold") < budget.corner_delta("ff_hot") < -0.05
+    assert budget.corner_delta("ff_hv_cold_rlow") < budget.corner_delta("ff_hot") < -0.05
 
 
 # Ladder
@@ -92,8 +92,8 @@ def test_ladder_settling_scales_with_capacitance():
 # Output stage
 
 def test_driven_current_known_answer():
-    # 3 x (2.0/3 + 0.2/60k - 0.6/3 - 0.79/3k) mA
-    assert budget.driven_current(1.98, 1.0, spread=0) == pytest.approx(0.62e-3, rel=1e-6)
+    # 3 x (2.28/3 + 0.2/60k - 0.6/3 - 0.79/3k) mA
+    assert budget.driven_current(1.98, 1.0, spread=0) == pytest.approx(0.90e-3, rel=1e-6)
     assert budget.driven_current(1.98, 0.8, spread=0) < budget.driven_current(1.98, 1.2, spread=0)
 
 
@@ -104,7 +104,7 @@ def test_fall_current_known_answer():
 
 def test_source_current_high():
     current = budget.source_current_high(1.62, 1.0, output=1.42)
-    expected = 2.0e-3 * (1 + budget.SINK_GDS_PER_ID * 1.22) + 0.61e-3 + 1.42 / 20e3
+    expected = 2.28e-3 * (1 + budget.SINK_GDS_PER_ID * 1.22) + 0.61e-3 + 1.42 / 20e3
     assert current == pytest.approx(expected, rel=1e-6)
 
 
@@ -136,10 +136,10 @@ def test_worst_in_both_orders():
     assert budget.worst({"b": 0.1, "a": 0.3}, min) == ("b", 0.1)
 
 
-def test_worst_delta_is_res_low_cold():
-    deltas = {name: abs(budget.corner_delta(name)) for name in ("tt", "ff_hot", "res_low_cold")}
-    assert budget.worst(deltas)[0] == "res_low_cold"
-    assert budget.worst(dict(reversed(list(deltas.items()))))[0] == "res_low_cold"
+def test_worst_delta_is_ff_hv_cold_rlow():
+    deltas = {name: abs(budget.corner_delta(name)) for name in ("tt", "ff_hot", "ff_hv_cold_rlow")}
+    assert budget.worst(deltas)[0] == "ff_hv_cold_rlow"
+    assert budget.worst(dict(reversed(list(deltas.items()))))[0] == "ff_hv_cold_rlow"
 
 
 # Garbled input

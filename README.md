@@ -29,51 +29,73 @@ into the main output, so the main amplifier supplies only the error current.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from the whole `signoff
-run signoff/rdac8.toml` of 2026-12-24 (SIGNOFF OPEN), worst over the corners
-tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V,
-85 C, res and cap low) and, where the row has them, 30 mismatch samples a
-corner. Settling is judged on the extracted core, so its rows stay open in
-signoff/pending until the core is drawn.
+Figures from the whole `signoff run signoff/rdac8.toml` of 2026-12-25, with the output core
+extracted from its layout (capacitance only) and the ladder, switches and
+bias simulated from their schematics. signoff labels these rows "on the
+schematic" because those three blocks have no layout. Each figure is the
+worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high)
+and ff_hot (ff, 1.98 V, 85 C, res and cap low), the four crossing corners
+of the project's own configuration (ss_lv_cold_rlow, ff_lv_hot_rlow,
+ff_hv_cold_rlow and ss_lv_hot_rhigh: low supply with res low cold and hot,
+high supply cold with res low, low supply hot with res high) and, where
+the row has them, 30 mismatch samples a corner. Rows with a corners list
+run there only. The one failing row of that run that is not built work
+still to come is review_amp_gain, which signoff/pending carries with its
+reason, so the run ends SIGNOFF OPEN.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| gain (effective DC gain) | at least 60 dB | 69.87 dB | ss_cold, sample 16 | met, schematic |
-| inl | at most 0.5 LSB | 0.143 LSB | ff_hot, sample 12 | met, schematic |
-| dnl | at most 0.5 LSB | 0.181 LSB | ss_cold, sample 14 | met, schematic |
-| range_low | at most 0.2 V | 0.101 V | ss_cold | met, schematic |
-| range_high | at least 1.42 V | 1.521 V | ss_cold | met, schematic |
-| noise (mid-code, 100 kHz, 85 C) | at most 60 nV/rtHz | 50.97 nV/rtHz | ss_cold | met, schematic |
-| settle_rise | at most 250 ns | 88.9 ns | ff_hot | met on the schematic; open until extracted |
-| settle_fall | at most 250 ns | 100.0 ns | ff_hot | met on the schematic; open until extracted |
-| phase_margin | at least 55 deg | 65.75 deg | ff_hot | met, schematic |
-| replica_phase_margin | at least 55 deg | 64.5 deg | ff_hot | met, schematic |
-| supply_current | at most 4 mA | 3.60 mA | tt | met, schematic |
-| function (code sequence, 2 MS/s) | at most 0.5 LSB | 0.043 LSB | ss_cold | met, schematic |
-| function_ramp (256 codes, 2 MS/s) | at most 0.5 LSB | 0.024 LSB | tt | met, schematic |
-| gain_stretch (stretch) | at least 74 dB | 69.87 dB | ss_cold, sample 16 | missed, schematic |
+| gain (effective DC gain) | at least 60 dB | 68.48 dB | ss_cold, sample 2 | met, core extracted |
+| inl | at most 0.5 LSB | 0.098 LSB | tt, sample 14 | met, core extracted |
+| dnl | at most 0.5 LSB | 0.173 LSB | ss_cold, sample 14 | met, core extracted |
+| range_low | at most 0.2 V | 0.101 V | ss_cold | met, core extracted |
+| range_high | at least 1.42 V | 1.520 V | ss_cold | met, core extracted |
+| noise (mid-code, 100 kHz, 85 C) | at most 60 nV/rtHz | 50.38 nV/rtHz | ss_cold | met, core extracted |
+| settle_rise | at most 250 ns | 138.9 ns | ff_lv_hot_rlow | met, core extracted |
+| settle_fall | at most 250 ns | 150.5 ns | ff_lv_hot_rlow | met, core extracted |
+| phase_margin | at least 55 deg | 58.63 deg | ff_hv_cold_rlow | met, core extracted |
+| replica_phase_margin | at least 55 deg | 58.48 deg | ff_hv_cold_rlow | met, core extracted |
+| supply_current | at most 4 mA | 3.80 mA | tt | met, core extracted |
+| function (code sequence, 2 MS/s) | at most 0.5 LSB | 0.053 LSB | ff_lv_hot_rlow | met, core extracted |
+| function_ramp (256 codes, 2 MS/s) | at most 0.5 LSB | 0.025 LSB | tt | met, core extracted |
+| gain_stretch (stretch) | at least 74 dB | 68.48 dB | ss_cold, sample 2 | missed after three attempts, core extracted |
 | sfdr (stretch) | at least 50 dBc | none | | not measured: the model is not built |
 | model_settling, logic rows | | none | | not built yet, listed in signoff/pending |
 
+The drawn core has its own configuration, `signoff run signoff/core.toml`
+of 2026-12-25: drc, lvs and pex pass, the locked row core_gain is 73.76 dB
+at worst (ss_cold, extracted core, no mismatch) against at least 60 dB, and
+the core measures 196 um x 225 um. Its faults check plants both faults of
+the core (below) and catches them.
+
 Rows of the project's own configuration, from the design review's findings
-(same run, schematic):
+(same run, core extracted):
 
 | row | bound | figure | worst at |
 |---|---|---|---|
-| review_mc_current (Mc over the dc sweep) | at least 0.25 mA | 0.312 mA | ff_hot, sample 16 |
-| review_m6r_current (M6r, a third of Mc) | at least 0.0834 mA | 0.105 mA | ff_hot, sample 16 |
-| review_m6_fall_current (M6 in a falling step) | at least 0.1 mA | 0.147 mA | ff_hot |
-| review_switch_ron_h | at most 17 Ohm | 13.8 Ohm | ss_cold |
-| review_switch_ron_l | at most 17 Ohm | 12.8 Ohm | ff_hot |
-| review_amp_gain (amp_main's own a_m) | at least 48 dB | 48.07 dB | ss_cold |
+| gain_crossings (gain row at the crossings, 30 samples) | at least 60 dB | 64.59 dB | ss_lv_cold_rlow, sample 21 |
+| review_mc_current (Mc over the output range) | at least 0.25 mA | 0.322 mA | ff_hv_cold_rlow, sample 16 |
+| review_m6r_current (M6r, a third of Mc) | at least 0.0834 mA | 0.107 mA | ff_hv_cold_rlow, sample 16 |
+| review_m6_fall_current (M6 in a falling step) | at least 0.1 mA | 0.132 mA | ss_lv_cold_rlow |
+| review_switch_ron_h | at most 17 Ohm | 14.07 Ohm | ss_lv_hot_rhigh |
+| review_switch_ron_l | at most 17 Ohm | 14.08 Ohm | ss_lv_hot_rhigh |
+| review_mc_saturation (V_SD - V_DS(sat) of Mc at 1.42 V) | at least 0 V | 0.015 V | ff_lv_hot_rlow |
+| review_m6r_saturation | at least 0 V | 0.016 V | ff_lv_hot_rlow |
+| review_pair_saturation_low (input pair at code 0) | at least 0 V | 0.011 V | ff_lv_hot_rlow |
+| review_pair_saturation_high (input pair at code 255) | at least 0 V | 0.521 V | ff_lv_hot_rlow |
+| review_replica_offset (replica's offset less the main's) | at most 1 mV | 0.78 mV | ff_hot |
+| review_amp_gain (amp_main's a_m in the circuit) | at least 48 dB | 39.30 dB | ff_lv_hot_rlow, code 255: missed, in signoff/pending |
 
-In the same run the codes transient took 21 s to 24 s of wall time a corner
-and the 256-code ramp 308 s. The curves below come from the typical-corner
-folders of that run (schematic), drawn by `make plots`:
+In the same run the whole sign-off took 38 minutes of wall time on 8
+cores, the codes transient 81 s at tt (with the other runs beside it) and
+the 256-code ramp 931 s. The curves below come from the typical-corner folders of that
+run (core extracted), drawn by `make plots`, and the layout plot from
+`make layout-plot`:
 
 ![settling](doc/plots/settling.png)
 ![linearity](doc/plots/linearity.png)
 ![loop gain](doc/plots/loop_gain.png)
+![core layout](doc/plots/core_layout.png)
 
 ## Pins
 
@@ -95,11 +117,12 @@ change together. Reset is asserted asynchronously and loads 0x80.
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a block: ladder, ladder_switch, amp_main, amp_replica, fb_main, fb_replica, bias, core, rdac8 |
 | rtl/ | rdac8_ctrl in SystemVerilog |
-| benches/ | ngspice decks, their measurement scripts (post/) and the bench-side logic for the co-simulation (logic/) |
+| layout/ | the drawn output core (core.py, gdstk), written to build/gds/core.gds by `make layout` |
+| benches/ | ngspice decks, the command benches and measurement scripts (post/), the bench-side logic for the co-simulation (logic/) and the crossings run (crossings.py) |
 | model/ | the budget (budget.py) and the gm/ID tables with their generator (gmid.py) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items (pending) |
-| doc/ | design review table, design notes, and the curves of this README with their generator (plots.py, plots/) |
-| tests/ | tests of the measurement scripts and the budget, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configurations (rdac8.toml for the whole DAC, core.toml for the drawn core), the locked limits and the list of open items (pending) |
+| doc/ | design review table, design notes, the crossings record (crossings.rst, generated by `make crossings`), and the curves of this README with their generators (plots.py, plot_layout.py, plots/) |
+| tests/ | tests of the measurement scripts and the budget, with their inputs in tests/cases/, and the planted faults (faults/) |
 
 ## Running it
 
@@ -112,7 +135,9 @@ listed in signoff/pending with its reason.
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the logic images, runs the whole sign-off on every configuration in signoff/ and prints its table of results |
+| `make signoff` | installs the Python packages, builds the logic images and the core's layout, runs the whole sign-off on every configuration in signoff/ and prints its table of results |
 | `make test` | the same set-up, the tests of the measurement scripts and the budget, then the whole sign-off, the wall time of the codes and ramp transients, and the open items |
 | `make budget` | prints the error, noise, settling and drive budget |
+| `make layout` | writes the core's GDS to build/gds/core.gds (GDS is never committed) |
+| `make crossings` | each block's shortest bench once at the six crossings of the ranges, outside CI, recorded in doc/crossings.rst |
 | `signoff sim signoff/rdac8.toml BENCH --corner tt` | one bench at one corner while designing |
