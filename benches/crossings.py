@@ -70,7 +70,7 @@ def load_config(path, root=ROOT):
             data = tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise SystemExit(f"crossings: unreadable configuration {path}: {error}")
-    merged = {key: list(data.get(key, [])) for key in ("corner", "spec", "bench")}
+    merged = {key: list(data.get(key, [])) for key in ("corner", "spec", "bench", "cell")}
     includes = data.get("include", [])
     for included in [includes] if isinstance(includes, str) else includes:
         inner = load_config(included, root)
@@ -324,8 +324,13 @@ def report(runs, config, corners, started, wall_seconds, jobs, changed=()):
     not_run = [bench["name"] for bench in config.get("bench", []) if bench["name"] not in BENCHES]
     failed = [run for run in runs if run.failures]
     every_source = [source for bench in BENCHES for source in sources(runs, bench)]
+    drawn = sorted(cell["name"] for cell in config["cell"] if cell.get("layout"))
     if every_source and all(source.startswith("Schematic of") for source in every_source):
-        origin = "every figure comes from the schematic"
+        if drawn:
+            origin = (f"the drawn cells ({', '.join(drawn)}) are simulated extracted and the cells that "
+                      "each bench's section names from their schematics")
+        else:
+            origin = "every figure comes from the schematic"
     else:
         origin = "the netlists of each bench are named in its section"
 
