@@ -19,25 +19,67 @@ xcore vin out fbm fbm fbr fbr vbp vbn vdd 0 core
 rload out mid 1k
 cload out 0 10p
 
-* Starting points for the amplifier nodes, since the kit's compatibility mode solves every point
-* of a sweep afresh. With the out and n1 nodes alone, half the points of the extracted core fell
-* back on gmin stepping (30 s a sweep).
-.nodeset v(out)=0.81 v(xcore.rout)=0.82 v(xcore.rn1)={vdd-1.08} v(xcore.xmain.n1)={vdd-1.13}
-+ v(xcore.xmain.ma)={vdd-1.18} v(xcore.xrep.ma)={vdd-1.18} v(xcore.xrep.vdum)={vdd-1.13}
-+ v(xcore.xmain.dp)=0.53 v(xcore.xmain.dn)=0.53 v(xcore.xrep.dp)=0.53 v(xcore.xrep.dn)=0.53
-+ v(vbn)=0.73 v(vbp)={vdd-1.13}
+* Starting points for the amplifier nodes. The kit's compatibility mode solves every point of a
+* sweep afresh from them, and with one set at mid-code and tt most points of the extracted core
+* fell back on gmin stepping (50 s a run at ss_cold). The sweep therefore runs in six blocks of
+* 12 points, each from starting points at its own output, and the command gives the corner's
+* estimates of the PMOS V_SG, the bias diode and the first-stage diodes (vsg, vbn, vdp).
+.param block=0
+.nodeset v(out)={2*(0.105+0.12*block)} v(xcore.rout)={2*(0.105+0.12*block)}
+.nodeset v(xcore.rn1)={vdd-vsg+0.045} v(xcore.xmain.n1)={vdd-vsg}
+.nodeset v(xcore.xmain.ma)={vdd-vsg-0.05} v(xcore.xrep.ma)={vdd-vsg-0.05} v(xcore.xrep.vdum)={vdd-vsg}
+.nodeset v(xcore.xmain.dp)={vdp} v(xcore.xmain.dn)={vdp} v(xcore.xrep.dp)={vdp} v(xcore.xrep.dn)={vdp}
+.nodeset v(vbn)={vbn} v(vbp)={vdd-vsg}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* node voltages on a fine sweep
+* node voltages on a fine sweep, 0.05 V to 0.76 V in 10 mV steps
+let inputs = vector(72)
+let outputs = vector(72)
+let differences = vector(72)
+let replica_outputs = vector(72)
+let replica_differences = vector(72)
+let block = 0
+let first = 0
+let last = 0
+let step = 0
+let index = 0
 save v(vin) v(out) v(fbm) v(fbr) v(xcore.rout)
-dc vsrc 0.05 0.76 0.01
-let vid = v(vin) - v(fbm)
-let vidr = v(vin) - v(fbr)
-wrdata dc.txt v(vin) v(out) vid xcore.rout vidr
+while block < 6
+  alterparam block = $&block
+  reset
+  let first = 0.05 + 0.12 * block
+  let last = first + 0.115
+  dc vsrc $&first $&last 0.01
+  if length(v(out)) <> 12
+    echo "dc: block $&block gave $&length(v(out)) points"
+    quit 1
+  end
+  let step = 0
+  while step < 12
+    let index = 12 * block + step
+    let const.inputs[index] = v(vin)[step]
+    let const.outputs[index] = v(out)[step]
+    let const.differences[index] = v(vin)[step] - v(fbm)[step]
+    let const.replica_outputs[index] = v(xcore.rout)[step]
+    let const.replica_differences[index] = v(vin)[step] - v(fbr)[step]
+    let step = step + 1
+  end
+  destroy
+  let block = block + 1
+end
+setplot new
+let source = 0.05 + 0.01 * vector(72)
+let vin = const.inputs
+let out = const.outputs
+let vid = const.differences
+let rout = const.replica_outputs
+let vidr = const.replica_differences
+setscale source
+wrdata dc.txt vin out vid rout vidr
 
 * Device quantities on a coarse sweep of the range alone. Saving any of them makes ngspice
 * solve every point with gmin stepping, so they take eleven points.

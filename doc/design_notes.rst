@@ -250,11 +250,16 @@ Operating points of the extracted core
    on out and n1 alone, half the points fell back on gmin stepping and a
    dc run took 40 s, a linearity run (256 separate operating points) 4
    minutes. Starting points on every first-stage node brought the dc run
-   to 10 s. Linearity now steps a code voltage through sixteen dc sweeps
-   of 16 codes, each with starting points at its own output, and takes
-   40 s. Saving device quantities makes every point of a sweep fall back
-   on gmin stepping, so the dc bench reads them on an eleven-point sweep
-   of its own.
+   to 10 s at ff_lv_hot_rlow, but at ss_cold, where the PMOS V_SG is
+   0.12 V higher than at tt, it still took 50 s. The dc sweep now runs in
+   six blocks, each from starting points at its own output, and the
+   command sets the first-stage starting points from the corner's process
+   and temperature; every corner then needs gmin stepping at only the
+   eleven device points. Linearity steps a code voltage through sixteen
+   dc sweeps of 16 codes, each with starting points at its own output, and
+   takes 40 s. Saving device quantities makes every point of a sweep fall
+   back on gmin stepping, so the dc bench reads them on an eleven-point
+   sweep of its own.
 
 Noise shares of the extracted core
    The noise bench grouped devices by instance name, which gave the

@@ -23,8 +23,8 @@ def write(folder, vin, out, vid, vidr=None, fingers=None, device_vin=None):
     device_vin = vin if device_vin is None else device_vin
     n = len(device_vin)
     vidr = vid if vidr is None else vidr
-    table(folder / "dc.txt", {"v-sweep": vin, "v(vin)": vin, "v(out)": out, "vid": vid,
-                              "xcore.rout": out, "vidr": vidr})
+    table(folder / "dc.txt", {"source": vin, "vin": vin, "out": out, "vid": vid,
+                              "rout": out, "vidr": vidr})
     vin = device_vin
     plain = {
         "mc": [{"id": np.full(n, 1e-4), "vds": np.full(n, 0.5), "vdsat": np.full(n, 0.1)}],
@@ -153,7 +153,7 @@ def test_missing_files_fail(tmp_path):
 def test_garbled_files_fail(tmp_path):
     vin = sweep()
     write(tmp_path, vin, 2 * vin, 1e-6 * vin)
-    (tmp_path / "dc.txt").write_text(" v-sweep v(vin) v(out)\n 0.1 0.2 nonsense\n")
+    (tmp_path / "dc.txt").write_text(" source vin out\n 0.1 0.2 nonsense\n")
     with pytest.raises(SystemExit):
         figures(tmp_path)
     write(tmp_path, vin, 2 * vin, 1e-6 * vin)
@@ -194,3 +194,28 @@ def test_short_sweep_fails(tmp_path):
     write(tmp_path, vin, 2 * vin, 1e-6 * vin)
     with pytest.raises(SystemExit):
         figures(tmp_path)
+
+
+def test_starting_points_move_with_process_and_temperature():
+    typical = dc.starting_points("tt", 27.0)
+    assert typical == pytest.approx({"vsg": 1.128, "vbn": 0.732, "vdp": 0.527})
+    # ss at -40 C and ff at 85 C, against operating points of 1.245 V and 1.026 V of V_SG
+    assert dc.starting_points("ss", -40.0)["vsg"] == pytest.approx(1.245, abs=0.01)
+    assert dc.starting_points("ff", 85.0)["vsg"] == pytest.approx(1.026, abs=0.01)
+    assert dc.starting_points("ss", -40.0)["vdp"] > typical["vdp"] > dc.starting_points("ff", 85.0)["vdp"]
+
+
+def test_starting_points_of_an_unknown_process_fail():
+    with pytest.raises(SystemExit):
+        dc.starting_points("nokit", 27.0)
+
+
+def test_corner_parameters_need_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    line = dc.corner_parameters()
+    assert line.startswith(".param vsg=")
+    assert float(line.split()[1].split("=")[1]) == pytest.approx(1.0187, abs=1e-4)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(SystemExit):
+        dc.corner_parameters()

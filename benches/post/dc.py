@@ -14,7 +14,7 @@ LSB = (0.71 - 0.1) * 2 / 256
 OUT_LOW = 0.2
 OUT_HIGH = 1.42
 OUT_MID = 0.81
-COLUMNS = ["v(vin)", "v(out)", "vid", "xcore.rout", "vidr"]
+COLUMNS = ["vin", "out", "vid", "rout", "vidr"]
 QUANTITIES = {
     "mc": ("id", "vds", "vdsat"),
     "m6r": ("id", "vds", "vdsat"),
@@ -24,8 +24,8 @@ QUANTITIES = {
 
 
 def load(path):
-    # wrdata with a single scale prints the sweep first, then one column a vector
-    data = table.read(path, ["v-sweep"] + COLUMNS, "dc", 50)
+    # wrdata with a single scale prints the source voltage first, then one column a vector
+    data = table.read(path, ["source"] + COLUMNS, "dc", 50)
     return data[:, 0], dict(zip(COLUMNS, data[:, 1:].T))
 
 
@@ -83,7 +83,7 @@ def figures(path, device_path):
     sweep, data = load(path)
     if np.any(np.diff(sweep) <= 0):
         raise SystemExit(f"dc: the sweep of {path} does not rise")
-    vin, out = data["v(vin)"], data["v(out)"]
+    vin, out = data["vin"], data["out"]
     if np.any(np.diff(vin) <= 0):
         raise SystemExit(f"dc: v(vin) does not rise along the sweep in {path}")
     low, high, low_open, high_open = swing(vin, out)
@@ -133,9 +133,41 @@ def figures(path, device_path):
     return result, notes
 
 
+# Starting-point estimates at tt and 27 C, and their moves with process and temperature (per K),
+# from operating points of the schematic at tt, ss_cold and ff_hot
+PMOS_VSG = 1.128
+BIAS_DIODE = 0.732
+LOAD_DIODE = 0.527
+PROCESS_STEP = {"ss": 1, "tt": 0, "ff": -1, "sf": 0, "fs": 0}
+PROCESS_MOVE = {"vsg": 0.06, "vbn": 0.02, "vdp": 0.015}
+TEMPERATURE_MOVE = {"vsg": -0.00085, "vbn": -0.0003, "vdp": -0.0005}
+
+
+def starting_points(process, temperature):
+    """Estimates of the PMOS V_SG, the bias diode and the first-stage diodes for the deck's nodesets."""
+    if process not in PROCESS_STEP:
+        raise SystemExit(f"dc: no starting points for process {process!r}")
+    step = PROCESS_STEP[process]
+    base = {"vsg": PMOS_VSG, "vbn": BIAS_DIODE, "vdp": LOAD_DIODE}
+    return {name: value + step * PROCESS_MOVE[name] + (temperature - 27.0) * TEMPERATURE_MOVE[name]
+            for name, value in base.items()}
+
+
+def corner_parameters():
+    try:
+        process = os.environ["SIGNOFF_PROCESS"]
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"dc: no usable SIGNOFF_PROCESS or SIGNOFF_TEMP ({error})")
+    values = starting_points(process, temperature)
+    return ".param " + " ".join(f"{name}={value:.4f}" for name, value in values.items())
+
+
 def run():
     setting = bench.setting()
     deck, _ = bench.build(TEMPLATE, setting, "core", "xcore", QUANTITIES, DEVICE_FILE)
+    title, rest = deck.split("\n", 1)
+    deck = f"{title}\n{corner_parameters()}\n{rest}"
     bench.simulate(deck, setting.folder)
     return setting.folder
 
