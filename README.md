@@ -65,8 +65,10 @@ reason, so the run ends SIGNOFF OPEN.
 The drawn core has its own configuration, `signoff run signoff/core.toml`
 of 2026-12-25: drc, lvs and pex pass, the locked row core_gain is 73.76 dB
 at worst (ss_cold, extracted core, no mismatch) against at least 60 dB, and
-the core measures 196 um x 225 um. Its faults check plants both faults of
-the core (below) and catches them.
+the core measures 196 um x 225 um. Its faults check plants a replica
+feedback unit drawn short in the layout alone, which LVS catches. The faults
+check of rdac8.toml plants a replica load drawn at a third of its resistance
+in schematic and layout alike, which the gain row catches.
 
 Rows of the project's own configuration, from the design review's findings
 (same run, core extracted):
