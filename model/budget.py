@@ -62,7 +62,7 @@ SINK_CURRENT = 2.28e-3
 FIXED_SHARE = 0.6e-3
 MIRROR_SPREAD = 0.05  # sink low and fixed share high by this much together
 REPLICA_SLEW_MISMATCH = 0.05  # replica slew rate against the main one
-SINK_GDS_PER_ID = 0.068  # 1/V, nfet_01v8 L = 1 um at VDSsat 0.13 V
+SINK_GDS_PER_ID = 0.111  # 1/V, nfet_01v8 L = 0.5 um at gm/ID 13 and 0.9 V (gm/gds 116.8, gmid lookup, tt)
 # a_m in the circuit: the main loop gain at 1 kHz over the feedback factor, at codes 0, 128 and 255
 # (stb bench, extracted core, signoff sim of 2026-12-25). The ends of the range give 0.2 V to the
 # output devices, where their output conductance pulls a_m down by up to 10 dB. That conductance is
