@@ -280,3 +280,40 @@ Replica Miller capacitor left open
    its bottom plate unconnected, because the met3 tab of every plate
    started at the top of the largest one. Each tab now starts at its own
    plate.
+
+Logic
+-----
+
+The code register is checked in Icarus against a reference model of its
+registers (benches/logic/rdac8_ctrl_bench.sv) and goes through the kit's
+stock OpenROAD flow at 50 MHz (flow/rdac8_ctrl/), timed afterwards at
+ss_100C_1v60 with max RC and at ff_n40C_1v95 with min RC, each Liberty
+alone, with the 5 % derate. The whole flow takes about 65 s on two cores.
+
+Mismatch times printed in picoseconds
+   The first mismatch messages of the testbench gave times a thousand
+   times too large under an ns label, because %t prints in the
+   simulation precision (1 ps) unless told otherwise. The testbench now
+   sets $timeformat to ns.
+
+Reset input without an input delay
+   The first constraints gave input delays to din, we and ldac alone and
+   a false path from rst_n, so check_setup in the timing run warned that
+   rst_n had no input delay. Every input but clk now has the same delay,
+   and the false path from rst_n stays, since rst_n only clears the
+   synchroniser.
+
+Input register reset that the ports cannot show
+   A copy of the register with a synchronous reset on the input register
+   passed the testbench. reset_n stays low for two edges after rst_n is
+   released, and a synchronous reset clears the register on the first of
+   them, so nothing at d can tell the two apart. The testbench does catch
+   a DAC register without its asynchronous reset (d unknown after reset)
+   and a synchroniser one stage short (a write accepted one edge early).
+
+Removal margin at the fast corner
+   The flow repairs hold with a 0.1 ns margin, but it left the removal
+   check of the registers' reset at 0.09 ns at ff_n40C_1v95. The path
+   is reset_sync[1] through one buffer to 16 reset pins. The row only
+   asks for no negative slack, so we left it, but a change to the reset
+   tree should be timed again at the fast corner.
