@@ -8,7 +8,7 @@ include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
 
-.PHONY: all setup build test pytest signoff wall-times budget gmid plots clean
+.PHONY: all setup build test pytest signoff wall-times budget gmid plots datasheet clean
 
 all: build
 
@@ -58,6 +58,11 @@ gmid:
 
 plots: build
 	$(PYTHON) doc/plots.py
+
+# Results table of the datasheet from the last sign-off run, with the commit that it ran on
+datasheet:
+	@test -n "$(COMMIT)" || { echo "usage: make datasheet COMMIT=<commit of the sign-off run>" >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py --commit $(COMMIT)
 
 clean:
 	rm -rf build

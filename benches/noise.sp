@@ -1,4 +1,4 @@
-* rdac8 noise: output noise density at mid-code, 100 kHz
+* rdac8 noise: output noise density at mid-code, 1 kHz to 10 MHz
 .include $ROOT/analog/core.sp
 .include $ROOT/analog/rdac8.sp
 
@@ -30,10 +30,18 @@ cload out 0 10p
 
 .control
 set num_threads=1
-noise v(out) vrh lin 1 100k 100k 1
-setplot noise1
 set wr_singlescale
 set wr_vecnames
+
+* spectrum, ten points a decade, which lands on 100 kHz
+noise v(out) vrh dec 10 1k 10meg
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
+
+* Each device's share at 100 kHz alone, since the sweep with every contribution would write
+* tens of MB a run.
+noise v(out) vrh lin 1 100k 100k 1
+setplot noise3
 wrdata noise.txt all
 .endc
 .end

@@ -1,7 +1,12 @@
+import os
+import shutil
+
 import numpy as np
 import pytest
 
 import noise
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def write(path, entries):
@@ -108,5 +113,61 @@ def test_hierarchical_core_keeps_the_names(tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     write(tmp_path / "noise.txt", base())
+    shutil.copy(os.path.join(CASES, "noise_spectrum_decade.txt"), tmp_path / "noise_spectrum.txt")
     with pytest.raises(SystemExit):
-        noise.main(["noise.py", str(tmp_path / "noise.txt")])
+        noise.main(["noise.py", str(tmp_path)])
+
+
+# Sweep of (40 nV + 1e6 nV Hz / f), ten points a decade from 1 kHz: 50 nV/rtHz at 100 kHz,
+# 52.6 and 47.9 at the points either side
+def test_spot_is_the_sweep_point_at_100_khz():
+    frequency, density = noise.load_spectrum(os.path.join(CASES, "noise_spectrum_decade.txt"))
+    assert len(frequency) == 41
+    assert noise.spot(frequency, density) == pytest.approx(50e-9, rel=1e-9)
+
+
+def test_sweep_without_100_khz_fails():
+    frequency, density = noise.load_spectrum(os.path.join(CASES, "noise_spectrum_no_spot.txt"))
+    with pytest.raises(SystemExit):
+        noise.spot(frequency, density)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(SystemExit):
+        noise.load_spectrum(os.path.join(CASES, "noise_spectrum_garbled.txt"))
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        noise.load_spectrum(tmp_path / "noise_spectrum.txt")
+
+
+def test_sweep_out_of_order_fails(tmp_path):
+    lines = open(os.path.join(CASES, "noise_spectrum_decade.txt")).read().splitlines()
+    lines[21], lines[22] = lines[22], lines[21]
+    (tmp_path / "noise_spectrum.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit):
+        noise.load_spectrum(tmp_path / "noise_spectrum.txt")
+
+
+def run_folder(tmp_path, spot_total):
+    entries = base()
+    entries["onoise_spectrum"] = spot_total
+    write(tmp_path / "noise.txt", entries)
+    shutil.copy(os.path.join(CASES, "noise_spectrum_decade.txt"), tmp_path / "noise_spectrum.txt")
+    (tmp_path / "cells.spice").write_text(".subckt core a b\nxmain a b amp_main\n.ends core\n")
+
+
+def test_figure_comes_from_the_sweep(tmp_path, capsys):
+    run_folder(tmp_path, 50e-9)
+    noise.main(["noise.py", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["out_nv"]) == pytest.approx(50.0, rel=1e-6)
+    assert float(printed["ladder_nv"]) == pytest.approx(50.0, rel=1e-6)
+
+
+def test_shares_of_another_point_fail(tmp_path):
+    # the shares' total at the neighbouring point, 125.9 kHz
+    run_folder(tmp_path, 47.943282347e-9)
+    with pytest.raises(SystemExit):
+        noise.main(["noise.py", str(tmp_path)])

@@ -1,4 +1,4 @@
-"""Output noise density of the noise bench, with the share of each block."""
+"""Output noise density of the noise bench at 100 kHz from its sweep, with the share of each block."""
 import os
 import re
 import sys
@@ -6,6 +6,11 @@ import sys
 import numpy as np
 
 import devices
+import table
+
+SPOT_HZ = 1e5
+SPECTRUM_FILE = "noise_spectrum.txt"
+SHARES_FILE = "noise.txt"
 
 GROUPS = (
     ("ladder", ".xladder."),
@@ -36,6 +41,25 @@ def load(path):
     if "onoise_spectrum" not in table:
         raise SystemExit(f"noise: no onoise_spectrum in {path}")
     return table
+
+
+def load_spectrum(path):
+    """Frequency and output density (V/rtHz) of the sweep, rising in frequency and positive."""
+    data = table.read(path, ["frequency", "onoise_spectrum"], "noise", 2)
+    frequency, density = data[:, 0], data[:, 1]
+    if np.any(np.diff(frequency) <= 0):
+        raise SystemExit(f"noise: frequencies out of order in {path}")
+    if np.any(density <= 0):
+        raise SystemExit(f"noise: a density of zero or less in {path}")
+    return frequency, density
+
+
+def spot(frequency, density, target=SPOT_HZ):
+    """The density at a point of the sweep that lies on the target frequency; no interpolation."""
+    matches = np.flatnonzero(np.abs(frequency / target - 1) < 1e-9)
+    if len(matches) != 1:
+        raise SystemExit(f"noise: the sweep has no point at {target:g} Hz")
+    return density[matches[0]]
 
 
 CORE = "xdut.xcore"
@@ -95,13 +119,17 @@ def split(table, groups=None):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "noise.txt")
-    netlist = os.path.join(os.path.dirname(os.path.abspath(path)), "cells.spice")
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    netlist = os.path.join(folder, "cells.spice")
     if not os.path.isfile(netlist):
         raise SystemExit(f"noise: no netlist {netlist} beside the data")
-    total, shares = split(load(path), core_groups(netlist))
-    print(f"out_nv = {total * 1e9:.6g}")
+    density = spot(*load_spectrum(os.path.join(folder, SPECTRUM_FILE)))
+    total, shares = split(load(os.path.join(folder, SHARES_FILE)), core_groups(netlist))
+
+    # the shares come from a second analysis at 100 kHz alone, which must repeat the sweep's point
+    if abs(total / density - 1) > 1e-6:
+        raise SystemExit(f"noise: the shares' total {total:.6g} V/rtHz differs from the sweep's {density:.6g} V/rtHz")
+    print(f"out_nv = {density * 1e9:.6g}")
     for name, value in shares.items():
         print(f"{name}_nv = {value * 1e9:.6g}")
 
