@@ -43,9 +43,9 @@ xm8_0 out vbn vss vss sky130_fd_pr__nfet_01v8 w=190 l=0.5 nf=38 ad=27.55 as=27.5
 
 * Miller compensation, 1.57 pF: one main unit (2.33 pF) less the gate-drain capacitance of Mc and M6r
 * at n1, so the replica slews with the main amplifier and M6 keeps its current on a falling step.
-* 2.7 kOhm rather than the main unit's 900 Ohm puts the zero low enough to hold 55 deg with the
-* 5 pF of Mc and M6r gates on n1: 58.5 deg extracted at ff, 1.98 V, -40 C, res low, where 1.8 kOhm
-* left 55.1 deg.
+* 2.4 kOhm (at tt) rather than the main unit's 900 Ohm puts the zero low enough to hold 55 deg with
+* the 5 pF of Mc and M6r gates on n1: 58.5 deg extracted at ff, 1.98 V, -40 C, res low, where a
+* shorter unit left 55.1 deg.
 xrz_0 n1 nz_0 vss sky130_fd_pr__res_high_po w=2.85 l=20
 xcc_0 nz_0 out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 

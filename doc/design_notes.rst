@@ -47,11 +47,13 @@ Output devices of the output stage
    has a threshold near 1.0 V (1.15 V at ss and -40 C), so at 1.62 V it
    could source the 2.9 mA for code 255 only with its gate within 0.15 V of
    ground, where the replica's first stage leaves its linear range. Mc and
-   M6r are pfet_01v8_lvt. The dummy of the fixed device is held by a
-   matched diode on a mirror of the bench current rather than by a copy of
-   the first stage, because M6 is not the same device type as the first
-   stage's PMOS mirror. In steady state M6 then carries three times the
-   dummy's current with its gate at the dummy's gate voltage.
+   M6r went to pfet_01v8_lvt, and later back to a wider pfet_01v8 (see
+   "Mc and M6r in triode at the top of the range"). The dummy of the fixed
+   device is held by a matched diode on a mirror of the bench current
+   rather than by a copy of the first stage, because M6 is not the same
+   device type as the first stage's PMOS mirror. In steady state M6 then
+   carries three times the dummy's current with its gate at the dummy's
+   gate voltage.
 
 Ladder and switches
 -------------------
@@ -180,7 +182,7 @@ Replica loop margin with the wide output devices
    With the replica's Miller capacitor trimmed to 1.57 pF so that M6
    keeps its current on a falling step, the replica loop had 54.7 deg at
    ff_hv_cold_rlow (stb, schematic) and 55.1 deg on the extracted core.
-   The replica's nulling resistor went from 0.9 to 2.7 kOhm, which gives
+   The replica's nulling resistor went from 0.9 to 2.4 kOhm, which gives
    58.5 deg extracted there.
 
 Switch on-resistance at the hot low-supply crossing
@@ -200,10 +202,70 @@ In-circuit gain of the main amplifier at the ends of the range
    conductance rises and the second stage's gain falls toward one. That
    conductance is copied in the replica (M6r, Mdr and the replica's sink
    see the same voltages at a third of the current), so the enhancement
-   removes it again, and the effective gain stays at 67 dB or more. A
-   longer first-stage mirror (L = 3 um) added 2 to 2.5 dB but cost 9 deg
-   of phase margin (50 deg main, 46 deg replica at ff_hot). The row
-   stays open with its figure in signoff/pending.
+   removes it again, and the effective gain stays at 67 dB or more.
+
+   The operating point at ff_lv_hot_rlow and code 255 splits the 39.4 dB
+   of the schematic into 38.4 dB from the first stage and 1.4 dB from the
+   second. The first stage is the pair's gm/ID of 12.4 over the g_ds/I_D
+   of M4n (0.12 per volt) and M5b (0.03 per volt) at n1. At the output,
+   M6's 4.45 mS works against 3.8 mS, of which Mc gives 2.2 mS (2.7 mA
+   with 0.20 V across it, 18 mV out of triode, g_ds/I_D 0.82 per volt),
+   the load 1 mS, M6 0.29 mS and the sink 0.21 mS. The gm/ID tables for
+   pfet_01v8 at ff, 85 C and 0.2 V give a g_ds/I_D of 0.66 per volt at
+   L = 0.5 um and gm/ID 10, 0.53 at 1 um and 0.46 at 2 um. A longer output
+   device buys little at 0.2 V for four times the area, and a wider one at
+   gm/ID 12 gets to 0.42. Even an Mc with no conductance at all would
+   leave a_m at 47.6 dB there. Most of the missing 8.6 dB has to come from
+   the first stage. Three attempts are recorded, each with the main
+   amplifier and the replica changed alike, on scratch copies of the
+   schematic (``signoff sim``). Attempts 2 and 3 ran stb and dc (without
+   mismatch) at all seven corners, settle at tt, ss_cold, ff_hot,
+   ff_lv_hot_rlow and ss_lv_cold_rlow, and iq at tt.
+
+   1. A longer first-stage NMOS mirror (L = 3 um, 84 um) added 2 to
+      2.5 dB, but the phase margins fell to 50.2 deg (main) and 46.3 deg
+      (replica) at ff_hot.
+   2. The NMOS diodes and mirrors at L = 4 um and 112 um a unit (the same
+      gm/ID), the PMOS mirror at L = 2 um and 60 um, and the compensation
+      set again for the mirror pole, which moves from about 70 MHz to
+      17 MHz at ff_lv_hot_rlow. The main unit's Miller capacitor went to
+      3.6 pF (42 um) and the replica's to 2.8 pF (37 um), each with a
+      4.7 kOhm nulling resistor (l = 40 um), which puts a left-half-plane
+      zero near the mirror pole. a_m rose by 5.7 dB at every corner and
+      code, but stayed at 45.1 dB at ff_lv_hot_rlow and 46.7 dB at
+      ss_lv_hot_rhigh, both at code 255. The phase margins were at least
+      72.8 deg (main) and 58.9 deg (replica), both at ff_hv_cold_rlow.
+      With the old compensation they had been 32.8 and 28.8 deg at ff_hot.
+      The effective gain was at least 73.2 dB (ss_lv_cold_rlow), the
+      range 0.101 V to 1.520 V and the supply current 3.79 mA at tt.
+      Settling at ss_cold grew from 90 ns to 201 ns, most of it in the
+      linear part (36 ns to 128 ns), as expected of the slow doublet that
+      the zero and the mirror pole leave where they do not cancel. The
+      smallest M6 current on a falling step fell from 0.152 to 0.086 mA
+      at ss_lv_cold_rlow, under the review's 0.1 mA. The row was missed
+      at two corners.
+   3. Attempt 2 with the output devices twice as wide, to sit deeper in
+      saturation at the ends of the range. Mc and M6r were 960 um
+      (96 fingers) a unit, M6 and Mdr 200 um, and the dummy's diode
+      80 um, which keeps every current where it was. The doubled gate load
+      on rn1 took the replica's margin down to 44.7 deg, and both Miller
+      capacitors went up as well, the main unit's to 4.5 pF (47 um) and
+      the replica's to 2.9 pF (38 um), with 4.7 kOhm in each. a_m was at
+      least 50.1 dB (ff_lv_hot_rlow, code 255), and the phase margins at
+      least 81.4 deg and 59.0 deg (ff_hv_cold_rlow). The effective gain
+      was at least 74.6 dB, Mc was 62 mV into saturation at the top of the
+      range at ff_lv_hot_rlow (16 mV before), and the supply current was
+      3.79 mA at tt. Settling, however, took 258 ns at ss_cold, over the
+      250 ns row, and the M6 current on a falling step fell to 0.069 mA at
+      ss_lv_cold_rlow. With 4.1 pF (45 um) and 2.6 pF (36 um) the replica
+      had only 54.4 deg at ff_hv_cold_rlow. We found no pair of capacitors
+      that meets both the margin and the settling.
+
+   The row stays open with its figure in signoff/pending. Without
+   cascodes the missing gain has to come from a first-stage mirror whose
+   pole sits near the crossover, and in these sizings the compensation
+   that holds 55 deg with it cost more settling time than the 250 ns row
+   leaves.
 
 Stretch row: effective gain of 74 dB
    The stretch row asks for 74 dB at every corner and sample. Three
@@ -317,3 +379,23 @@ Removal margin at the fast corner
    is reset_sync[1] through one buffer to 16 reset pins. The row only
    asks for no negative slack, so we left it, but a change to the reset
    tree should be timed again at the fast corner.
+
+Reset one unit delay late in the routed netlist
+   The whole-circuit transients now run the flow's routed netlist with the
+   kit's functional cell models. With the customary unit delay of 1 ns on
+   every flop, the netlist failed the two checks that the testbench makes 1
+   ns after rst_n falls. At power-up d was still unknown (8 bits), and in
+   the stream it still held its old code. An asserted reset reaches d
+   through two flops in the netlist (the synchroniser, then the registers),
+   so d settled only after 2 ns. The images now set the unit delay to 0.1
+   ns, and the netlist gives 0 failures and 0 unknown bits in 645 checks,
+   like the RTL. A zero delay passed as well, but it leaves each clock edge
+   and the data that it launches in one time step, in an order that Icarus
+   does not promise. The codes bench at tt gives the same 16 samples as
+   with the RTL (0.024 LSB).
+
+Flow state files under HOME
+   With the flow part of the build, a run under a fresh HOME left a Yosys
+   history file (.local/state/yosys/history) and an empty .klayout tree
+   there. The build now runs the flow with HOME set to
+   build/logic/flow/home, so it writes nothing outside build/.

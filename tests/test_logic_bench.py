@@ -50,3 +50,9 @@ def test_bench_runs_clean_on_the_register(tmp_path, capsys):
     assert figures["failures"] == "0"
     assert figures["reset_unknowns"] == "0"
     assert int(figures["checks"]) >= 256
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SystemExit, match="no "):
+        logic_bench.main(["--netlist", str(tmp_path / "missing.v"), str(tmp_path / "run")])

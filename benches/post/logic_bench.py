@@ -6,7 +6,11 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-SOURCES = ["rtl/rdac8_ctrl.sv", "benches/logic/rdac8_ctrl_model.sv", "benches/logic/rdac8_ctrl_bench.sv"]
+DESIGN = "rtl/rdac8_ctrl.sv"
+BENCH_SOURCES = ["benches/logic/rdac8_ctrl_model.sv", "benches/logic/rdac8_ctrl_bench.sv"]
+CELL_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
+# Functional cell models with a 0.1 ns unit delay, as in the co-simulation images (mk/logic.mk)
+CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"]
 TOP = "rdac8_ctrl_bench"
 FIGURES = ("failures", "checks", "reset_unknowns")
 FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(.*?)\s*")
@@ -49,6 +53,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--netlist", help="routed netlist of rdac8_ctrl, run with the kit's cell models in place of the RTL")
     args = parser.parse_args(argv)
     if not args.folder:
         raise SystemExit("logic_bench: no run folder given and SIGNOFF_DIR is not set")
@@ -56,8 +61,18 @@ def main(argv=None):
     os.makedirs(folder, exist_ok=True)
 
     image = os.path.join(folder, f"{TOP}.vvp")
-    sources = [os.path.join(ROOT, source) for source in SOURCES]
-    run(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", image] + sources, folder, "compile.log")
+    options, design = [], [os.path.join(ROOT, DESIGN)]
+    if args.netlist:
+        if not os.environ.get("PDK_ROOT"):
+            raise SystemExit("logic_bench: PDK_ROOT is not set")
+        models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+        options = CELL_DEFINES
+        design = [os.path.join(models, name) for name in CELL_MODELS] + [os.path.abspath(args.netlist)]
+    for path in design:
+        if not os.path.isfile(path):
+            raise SystemExit(f"logic_bench: no {path}")
+    sources = design + [os.path.join(ROOT, source) for source in BENCH_SOURCES]
+    run(["iverilog", "-g2012", "-Wall", *options, "-s", TOP, "-o", image] + sources, folder, "compile.log")
     output = run(["vvp", "-n", image], folder, "logic_bench.log")
 
     figures = parse(output)
