@@ -7,6 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/model.mk
 
 .PHONY: all setup build test pytest signoff wall-times budget gmid plots datasheet clean
 

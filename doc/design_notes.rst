@@ -399,3 +399,70 @@ Flow state files under HOME
    history file (.local/state/yosys/history) and an empty .klayout tree
    there. The build now runs the flow with HOME set to
    build/logic/flow/home, so it writes nothing outside build/.
+
+Verilog-A model
+---------------
+
+The model (model/rdac8.va) is fitted at each corner by the model bench
+from the ladder deck (ladder and switches with the core as load), the
+amplifier's ac and step decks (core and bias in gain of two) and the dc
+bench's own sweep, and then compared with the settle bench's deck of the
+whole DAC. The figures below are from ``signoff sim`` runs of the model
+bench on 2026-12-25, core extracted.
+
+Code inputs gave the operating point no start
+   The first model scaled the threshold width of the code inputs with
+   V(vdd). Newton's first guess holds every node at 0 V, so the width
+   was zero and the output came out as NaN before any analysis started.
+   The width is now a fixed 30 mV.
+
+Phase margin of the equivalent amplifier read as positive feedback
+   The bench takes one amplifier A = H / (1 - H / 2) from the closed-loop
+   response H = out / vin, so that the replica's injection, which is a
+   path beside the main loop, is part of it. At tt the replica injects
+   slightly more than the load needs, H is 2.000012 at 1 kHz and the
+   equivalent loop gain starts at -96 deg. The stb bench's phase-margin
+   routine takes a low-frequency phase past 90 deg for positive feedback
+   and gave -15.7 deg. The model's fit has its own crossover routine,
+   which unwraps the phase from the lowest frequency and gives 68.7 deg
+   at 15.3 MHz there.
+
+Model settled faster than the transistors
+   With the gain, crossover, output resistance and slew rates alone the
+   model settled in 63 ns (rise) and 74 ns (fall) at tt against 86 ns and
+   129 ns. Its slewing matched within a few ns, but the transistors
+   overshoot after the slew, by 9.5 LSB on the rise and -6 LSB on the
+   fall. Part of that is the input pair's kick into the ladder: the core
+   alone, stepped through 12 kOhm, pushes its input 17 mV past its final
+   value at the end of the rising slew and 6 mV under it on the fall.
+   The model now carries the pair's gate charge as two capacitances
+   between the ladder output and the feedback tap, one for each sign of
+   the difference, which the bench fits on a grid so that the model,
+   stepped like the amplifier deck, settles as the core does there.
+   Note that these two terms also stand in for the replica's own
+   recovery, which the model does not hold as a path of its own, so
+   they are fitted values and not device charges.
+
+Gate charge fitted against an ideal source
+   The first fit stepped the model from the amplifier deck's ideal
+   12 kOhm source. The core settles alike from that source and from the
+   ladder, but the model's charge terms act through the source that they
+   meet, and at ff_hot the fitted model then settled 18 % faster on the
+   fall than the DAC. The amplifier deck's steps now come through the
+   ladder's own output resistance and the part of its capacitance that is
+   not the core's input (both from the ladder deck), and the trials step
+   the whole model.
+
+Settling time on the edge of its band
+   A fit on the RMS difference of the step responses gave the best
+   waveforms but left tt at 22.6 % and ff_hot at 21.9 %, because the
+   fall's late lobe of about +1 LSB decides the settling time and the
+   model's lobe stayed under 0.5 LSB. The bench therefore fits on the
+   settling times themselves. At ss_lv_hot_rhigh the transistors' own
+   undershoot after the rise sits at -0.59 LSB in the amplifier deck and
+   -0.46 LSB in the whole DAC, so the core settles in 139 ns from the
+   deck and in 109 ns in the DAC, and the model, fitted to the former,
+   is 30 % off the latter. That crossing misses the model_settling row.
+   At the other six corners the model is within 7.9 % (tt, fall), and
+   its SFDR is 60.9 to 61.5 dBc, which is about the 8-bit quantisation's
+   own 61.1 dBc for this record (ideal codes held for each update).
