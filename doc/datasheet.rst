@@ -1,0 +1,285 @@
+rdac8 datasheet
+===============
+
+rdac8 is an 8-bit voltage-output DAC for 1.8 V SoCs in SKY130. It turns a
+code from its code register into a voltage between 0.2 V and 1.42 V and
+drives 1 kOhm returned to half the supply, with 10 pF beside it.
+
+Eight transmission-gate switches, one for each bit, connect the 2R legs
+of an R-2R ladder to VREFH or VREFL, and a ninth holds the termination on
+VREFL. The ladder output therefore spans the two references (0.1 V and
+0.71 V) in 256 steps. Every resistor is its own res_high_po instance, and
+each switch is a pair of lvt transmission gates, driven break-before-make.
+A non-inverting stage with a gain of two, set by a
+res_high_po divider, maps the ladder voltage onto the output range.
+
+The output amplifier is a two-stage Miller amplifier without cascodes. Its
+loop gain comes from replica-amp gain enhancement (Yu and Lee, "A
+High-Swing 2-V CMOS Operational Amplifier with Replica-Amp Gain
+Enhancement", IEEE Journal of Solid-State Circuits). A replica of the main
+amplifier at one third of the width is closed around its own divider and a
+3 kOhm load, and its first-stage output drives a coupling PMOS (Mc) that
+injects its current into the main output. The main amplifier then supplies
+only the error current, and its input difference stays small over the whole
+output range. We take the effective gain as the output span of 1.22 V over
+the peak-to-peak change of that input difference. Both amplifiers are biased
+from one mirror of a 20 uA bench current.
+
+The main amplifier, the replica, Mc and both feedback networks are drawn as
+one common-centroid core with interleaved 3:1 fingers and dummies at the
+ends. The ladder, the switches and the bias have no layout, so they are
+simulated from their schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 60
+
+   * - pin
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - analog supply and ground
+   * - vrefh, vrefl
+     - input
+     - ladder references, 0.71 V and 0.1 V
+   * - ibias
+     - input
+     - bias current into the bias diode
+   * - d0 to d7
+     - input
+     - code, CMOS levels, d7 the MSB, from rdac8_ctrl
+   * - out
+     - output
+     - DAC output
+
+The code register rdac8_ctrl is a separate RTL block with its own pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 60
+
+   * - pin
+     - direction
+     - description
+   * - clk
+     - input
+     - register clock
+   * - rst_n
+     - input
+     - reset, active low, asserted asynchronously
+   * - din[7:0]
+     - input
+     - code to be written
+   * - we
+     - input
+     - write enable for the input register
+   * - ldac
+     - input
+     - load of the DAC register from the input register
+   * - d[7:0]
+     - output
+     - code to the DAC (pins d0 to d7)
+
+Operating conditions
+--------------------
+
+The sign-off judges every row under these conditions, at the corners
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 40
+
+   * - quantity
+     - value
+     - note
+   * - supply vdd
+     - 1.62 V to 1.98 V
+     -
+   * - temperature
+     - -40 C to 85 C
+     -
+   * - vrefh
+     - 0.71 V
+     - bench reference
+   * - vrefl
+     - 0.1 V
+     - bench reference
+   * - ibias
+     - 20 uA
+     - into the bias diode
+   * - load
+     - 1 kOhm to vdd/2 and 10 pF to vss
+     -
+   * - code update rate
+     - 2 MS/s
+     - one new code every 500 ns
+   * - clk of rdac8_ctrl
+     - 50 MHz
+     - timing target of the logic flow
+
+The corners are tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and
+ff_hot (ff, 1.98 V, 85 C, res and cap low). Four more corners cross the
+ranges the other way, because the first circuit missed a row there. They
+are ss_lv_cold_rlow and ff_lv_hot_rlow (1.62 V with res low, cold and hot),
+ff_hv_cold_rlow (1.98 V, cold, res low) and ss_lv_hot_rhigh (1.62 V, hot,
+res high). Rows under mismatch take 30 samples at each of their corners.
+
+Transfer function
+-----------------
+
+The ladder divides the reference span into 256 steps and the output stage
+doubles it::
+
+    VOUT = 2 (VREFL + code (VREFH - VREFL) / 256) = 0.2 V + code x 4.766 mV
+
+One LSB is therefore 4.766 mV. For example, code 0 gives 0.2 V, the reset
+code 0x80 gives 0.81 V, close to the load's return, and code 255 gives
+1.415 V. INL and DNL are taken against the endpoint line through the
+outputs at codes 0 and 255, so the untrimmed offset and gain error do not
+appear in them. The linearity bench prints both beside INL (``offset_mv``
+and ``gain_error_pct``).
+
+Code register timing
+--------------------
+
+rdac8_ctrl holds two 8-bit registers. A write stores din in the input
+register, and a load copies the input register to the DAC register that
+drives d[7:0]. All eight bits of the ladder therefore change on one clock
+edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 40
+
+   * - input
+     - sampled
+     - effect
+   * - din[7:0]
+     - rising edge of clk with we high
+     - stored in the input register
+   * - we
+     - every rising edge of clk
+     - high: the input register takes din
+   * - ldac
+     - every rising edge of clk
+     - high: the DAC register (d[7:0]) takes the input register
+   * - rst_n
+     - asserted at once, released on clk
+     - low: both registers hold 0x80. After rst_n rises, the registers
+       first respond to we and ldac on the third rising edge of clk.
+
+With we and ldac high on the same edge, the DAC register takes the value
+written before that edge, so a new code needs its write on one edge and
+its load on a later one. At 50 MHz a 2 MS/s stream leaves 25 clock cycles
+in each 500 ns slot. The release of reset goes through a two-flop
+synchroniser, so the registers never leave reset close to a clock edge.
+
+In the whole-circuit transients (the function rows) the register is the
+routed netlist from the flow, run with the PDK's functional cell models in
+Icarus through ngspice's co-simulation at 8 MHz, four cycles per 500 ns
+slot. Each bit reaches its switch through a transistor-level buffer of the
+PDK's standard cells (sky130_fd_sc_hd__buf_2).
+
+Results
+-------
+
+The table below lists every row of the specification and every row that
+the project adds for its design review. Each figure is the worst over the
+row's corners and mismatch samples. The source column says what was
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 70
+
+   * - source
+     - meaning
+   * - extracted core
+     - the output core extracted from its layout (capacitance only), with
+       the ladder, switches and bias from their schematics
+   * - schematic
+     - a bench with no drawn block in it
+   * - model
+     - the Verilog-A model of rdac8
+   * - RTL
+     - the self-checking Icarus bench of rdac8_ctrl
+   * - flow
+     - the PDK's stock OpenROAD flow on rdac8_ctrl
+
+A stretch row is printed and gates nothing. A pending row is open, with the
+reason given in its status.
+
+.. include:: datasheet_results.rst
+
+Curves
+------
+
+The curves come from the run folders of the same sign-off run at the
+typical corner, drawn by ``make plots``. Each title names the corner and
+what was simulated. The INL and DNL are those of the first mismatch sample,
+since the linearity rows run under mismatch alone.
+
+.. image:: plots/linearity.png
+
+The full-scale steps, code 0 to 255 and back, into 1 kOhm and 10 pF.
+
+.. image:: plots/settling.png
+
+The output noise density at mid-code and 85 C. The noise row is judged at
+the marked point, 100 kHz.
+
+.. image:: plots/noise.png
+
+The main amplifier's input difference v(vin) - v(fbm) against the output
+over 0.2 V to 1.42 V. Its peak-to-peak change sets the effective gain.
+
+.. image:: plots/effective_gain.png
+
+The main loop gain at mid-code, broken at the main amplifier's inverting
+input with the replica path active.
+
+.. image:: plots/loop_gain.png
+
+The spectrum of the model's output for a full-scale 100 kHz sine updated at
+2 MS/s, the condition of the sfdr row.
+
+.. image:: plots/model_spectrum.png
+
+The drawn core, from ``make layout-plot``. Main devices are blue, replica
+devices orange and dummies grey.
+
+.. image:: plots/core_layout.png
+
+Planted faults
+--------------
+
+The sign-off runs each planted fault on a copy of the project and expects a
+named check to fail. Each is a slip that a designer could make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - patch
+     - slip
+     - caught by
+   * - replica_load_unscaled
+     - replica load drawn at the main load's resistance instead of three
+       times it, in schematic and layout
+     - gain row (whole DAC)
+   * - ladder_msb_unit_short
+     - first unit of the ladder's MSB leg at l = 120 um instead of 210 um,
+       which the model's fitted bit weights carry
+     - sfdr row (model)
+   * - ldac_same_edge_takes_din
+     - a load on a write edge takes din instead of the input register
+     - logic_bench row (testbench)
+   * - replica_feedback_short
+     - replica feedback units drawn 68.55 um long instead of 86.55 um, in
+       the layout alone
+     - LVS of the core's configuration
