@@ -1,5 +1,5 @@
-* rdac8 model amp step: the output core in gain of two, full-scale steps through the ladder's output network
-* Template of the model command bench, which writes the network, its own includes and the device lines.
+* rdac8 model amp step: the output core in gain of two, full-scale steps as the ladder gives them
+* Template of the model command bench, which writes the source, its own includes and the device lines.
 .include $ROOT/analog/core.sp
 
 vdd vdd 0 {vdd}
@@ -9,11 +9,9 @@ vmid mid 0 {vdd/2}
 ib 0 ibias 20u
 xbias ibias vbp vbn vdd 0 bias
 
-* Full-scale steps with 1 ns edges at 0.2 us and 0.7 us, through the ladder's output resistance
-* and the part of its capacitance that is not the core's own input (source_ohm, source_farad)
-vsrc src 0 pwl(0 0.1 0.2u 0.1 0.201u 0.71 0.7u 0.71 0.701u 0.1)
-rsrc src vin {source_ohm}
-csrc vin 0 {source_farad}
+* Full-scale steps at 0.2 us and 0.7 us from a source that, through two RC sections fitted to the
+* ladder's own output impedance, gives the ladder's open-circuit steps at vin
+* model: source
 
 xcore vin out fbm fbm fbr fbr vbp vbn vdd 0 core
 

@@ -466,3 +466,48 @@ Settling time on the edge of its band
    At the other six corners the model is within 7.9 % (tt, fall), and
    its SFDR is 60.9 to 61.5 dBc, which is about the 8-bit quantisation's
    own 61.1 dBc for this record (ideal codes held for each update).
+
+Amplifier deck stepped as the ladder steps
+   At ss_lv_hot_rhigh we saved the ladder output of the whole DAC once,
+   outside the bench, to find where the two undershoots part. The
+   transistors' outputs in the two decks already differed during the
+   slew, by 12 LSB at 20 ns, because the deck's input arrived faster. Its
+   ideal 1 ns step through one resistance left vin 34 % short of the step
+   at 10 ns, while the DAC's vin, slowed by the switches' edges and the
+   ladder's distributed capacitance, was still 56 % short. Feeding the
+   deck the ladder's real open-circuit step through the same single RC
+   left the undershoot at -0.52 LSB, and through two RC
+   sections fitted to the ladder's impedance at -0.48 LSB against the
+   DAC's -0.46 LSB, with every point of both steps within 0.08 LSB of the
+   DAC. The bench now runs the ladder and its switches alone (open output,
+   benches/model_ladder_step.sp) for that step and for the impedance, fits
+   the two sections from 100 kHz to 300 MHz, and drives them from the
+   source voltage that gives the open-circuit step at vin. Nothing is
+   taken from the settle deck. The fit on the settling times is unchanged,
+   and its gate charges came out smaller (0.075 pF rise and 0.225 pF fall
+   at ss_lv_hot_rhigh, against 0.625 pF and 0.05 pF before). One
+   ``signoff sim`` run of the model bench a corner, core extracted, gave
+   the figures below, so the row holds at all seven corners.
+
+   =================  ================  ========  ==========  =============
+   corner             settle_error_pct  sfdr_dbc  before (%)  gate charges
+   =================  ================  ========  ==========  =============
+   tt                 5.54 (fall)       61.33     7.92        0.05 / 0.475
+   ss_cold            0.96 (fall)       61.42     1.73        0.125 / 0.075
+   ff_hot             4.96 (rise)       60.89     4.90        0 / 0.85
+   ss_lv_cold_rlow    0.28 (rise)       61.20     1.13        0.575 / 0.3
+   ff_lv_hot_rlow     5.71 (fall)       61.01     3.44        0.475 / 0.675
+   ff_hv_cold_rlow    4.77 (fall)       61.10     5.17        0 / 0.75
+   ss_lv_hot_rhigh    0.26 (fall)       61.45     30.10       0.075 / 0.225
+   =================  ================  ========  ==========  =============
+
+   The gate charges are in pF, rise then fall, and the column before
+   holds the committed bench's figures.
+
+   The model's own waveform is still not the transistors': at
+   ss_lv_hot_rhigh it reaches the band later on the rise with no lobe
+   after it, so the two settling times agree while the RMS difference of
+   the steps is 1.2 LSB (0.2 to 4.1 LSB over the corners). The ladder
+   step deck adds about 14 s a corner. The bench took 3.6 minutes at
+   ss_lv_hot_rhigh with one other run beside it, and 4.4 to 5.6 minutes
+   with six runs at once on a loaded machine.

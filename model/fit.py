@@ -279,3 +279,92 @@ def ladder_linearity(offset, weights):
     inl = (level - level[0]) / lsb - codes
     dnl = np.diff(level) / lsb - 1
     return float(np.max(np.abs(inl))), float(np.max(np.abs(dnl)))
+
+
+def section_impedance(frequency, first_ohm, first_farad, second_ohm, second_farad):
+    """Output impedance of two RC sections from an ideal source: first_ohm into first_farad to
+    ground, then second_ohm into second_farad at the output."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    inner = second_ohm + first_ohm / (1 + s * first_ohm * first_farad)
+    return 1 / (s * second_farad + 1 / inner)
+
+
+def source_sections(frequency, impedance, low=1e5, high=3e8):
+    """Two RC sections whose output impedance follows a ladder's from low to high (Hz).
+
+    The resistances add up to the impedance at the lowest frequency. The split and the two
+    capacitances come from a grid on log|Z| and phase, then a finer grid about its best.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance)
+    finite("source impedance", frequency, np.abs(impedance))
+    if len(frequency) != len(impedance) or np.any(np.diff(frequency) <= 0):
+        fail("source impedance: the sweep does not rise")
+    band = (frequency >= low) & (frequency <= high)
+    if frequency[0] > low or frequency[-1] < high or np.count_nonzero(band) < 20:
+        fail(f"source impedance: the sweep does not cover {low:.3g} Hz to {high:.3g} Hz")
+    total = float(impedance[0].real)
+    if not total > 0 or abs(impedance[0].imag) > 1e-3 * total:
+        fail(f"source impedance: {impedance[0]:.4g} Ohm at the lowest frequency is no resistance")
+    relative = np.abs(impedance[band]) / total
+    if relative[-1] > 0.9:
+        fail("source impedance: no capacitance shows in the sweep")
+
+    def error(share, first, second):
+        trial = section_impedance(frequency[band], share * total, first, (1 - share) * total, second)
+        return float(np.sum(np.abs(np.log(trial / impedance[band])) ** 2))
+
+    # the capacitances from the sweep's corner, whatever the resistance
+    corner = corner_capacitance(frequency, impedance, total)
+    shares = np.linspace(0.05, 0.95, 19)
+    farads = corner * np.geomspace(0.01, 20, 60)
+    best_point = min(((error(share, first, second), share, first, second)
+                      for share in shares for first in farads for second in farads))
+    for _ in range(2):
+        _, share, first, second = best_point
+        shares = np.clip(share + np.linspace(-0.05, 0.05, 11), 0.01, 0.99)
+        best_point = min(((error(trial_share, trial_first, trial_second), trial_share, trial_first, trial_second)
+                          for trial_share in shares
+                          for trial_first in first * np.geomspace(0.8, 1.25, 15)
+                          for trial_second in second * np.geomspace(0.8, 1.25, 15)))
+    residual, share, first, second = best_point
+    rms = math.sqrt(residual / np.count_nonzero(band))
+    if rms > 0.05:
+        fail(f"source impedance: two sections leave {rms:.3g} of log error")
+    return share * total, first, (1 - share) * total, second
+
+
+def source_drive(time, open_circuit, first_ohm, first_farad, second_ohm, second_farad, step=0.1e-9):
+    """Source voltage on a grid of step (s) that gives open_circuit at the output of the two RC
+    sections, unloaded: u = v + a1 dv/dt + a2 d2v/dt2."""
+    time = np.asarray(time, dtype=float)
+    open_circuit = np.asarray(open_circuit, dtype=float)
+    finite("open-circuit step", time, open_circuit)
+    if len(time) != len(open_circuit) or len(time) < 10 or np.any(np.diff(time) <= 0):
+        fail("open-circuit step: the time axis does not rise")
+    for value in (first_ohm, first_farad, second_ohm, second_farad):
+        if not value > 0:
+            fail("open-circuit step: a section value is not positive")
+    grid = np.arange(time[0], time[-1] + 0.5 * step, step)
+    level = np.interp(grid, time, open_circuit)
+    slope = np.gradient(level, grid)
+    curve = np.gradient(slope, grid)
+    first = first_ohm * first_farad + second_ohm * second_farad + first_ohm * second_farad
+    second = first_ohm * first_farad * second_ohm * second_farad
+    return grid, level + first * slope + second * curve
+
+
+def thin(time, values, tolerance):
+    """Indices of the points that a piecewise-linear source needs to stay within tolerance."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    finite("thinning", time, values)
+    kept = [0]
+    for index in range(1, len(time) - 1):
+        start = kept[-1]
+        span = slice(start, index + 2)
+        line = values[start] + (values[index + 1] - values[start]) * (time[span] - time[start]) / (time[index + 1] - time[start])
+        if np.max(np.abs(line - values[span])) > tolerance:
+            kept.append(index)
+    kept.append(len(time) - 1)
+    return kept

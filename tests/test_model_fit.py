@@ -139,6 +139,91 @@ def test_corner_capacitance():
         fit.corner_capacitance(FREQUENCY, np.ones_like(FREQUENCY), 12e3)
 
 
+# Amplifier deck's source
+
+SECTIONS = (6e3, 0.6e-12, 8e3, 0.17e-12)
+
+
+def test_source_sections_are_fitted_back():
+    impedance = fit.section_impedance(FREQUENCY, *SECTIONS)
+    assert fit.source_sections(FREQUENCY, impedance) == pytest.approx(SECTIONS, rel=0.03)
+
+
+def test_swapped_or_doubled_sections_are_told_apart():
+    swapped = (8e3, 0.17e-12, 6e3, 0.6e-12)
+    fitted = fit.source_sections(FREQUENCY, fit.section_impedance(FREQUENCY, *swapped))
+    assert fitted == pytest.approx(swapped, rel=0.03)
+    doubled = (6e3, 1.2e-12, 8e3, 0.17e-12)
+    fitted = fit.source_sections(FREQUENCY, fit.section_impedance(FREQUENCY, *doubled))
+    assert fitted[1] == pytest.approx(1.2e-12, rel=0.03)
+
+
+def test_missing_or_garbled_source_impedance_fails():
+    impedance = fit.section_impedance(FREQUENCY, *SECTIONS)
+    with pytest.raises(SystemExit):
+        fit.source_sections(FREQUENCY[:60], impedance[:60])
+    with pytest.raises(SystemExit):
+        fit.source_sections(FREQUENCY, np.full(len(FREQUENCY), 14e3 + 0j))
+    impedance[30] = np.nan
+    with pytest.raises(SystemExit):
+        fit.source_sections(FREQUENCY, impedance)
+
+
+def sections_response(time, drive, first_ohm, first_farad, second_ohm, second_farad, substeps=20):
+    """Unloaded output of the two sections for a piecewise-linear drive, by backward Euler."""
+    inner, output = drive[0], drive[0]
+    result = [output]
+    for k in range(1, len(time)):
+        step = (time[k] - time[k - 1]) / substeps
+        for share in (np.arange(substeps) + 1) / substeps:
+            source = drive[k - 1] + share * (drive[k] - drive[k - 1])
+            matrix = np.array([[first_farad / step + 1 / first_ohm + 1 / second_ohm, -1 / second_ohm],
+                               [-1 / second_ohm, second_farad / step + 1 / second_ohm]])
+            inner, output = np.linalg.solve(matrix, [first_farad / step * inner + source / first_ohm,
+                                                     second_farad / step * output])
+        result.append(output)
+    return np.array(result)
+
+
+def test_source_drive_gives_the_open_circuit_step():
+    time = np.arange(0, 60e-9, 0.1e-9)
+    step = 0.1 + 0.61 * (time > 10e-9) * (1 - np.exp(-(time - 10e-9) / 4e-9))
+    grid, drive = fit.source_drive(time, step, *SECTIONS)
+    error = np.abs(sections_response(grid, drive, *SECTIONS) - np.interp(grid, time, step))
+    # the sampled derivatives round the step's corner for a few ns
+    assert np.max(error) < 0.01
+    assert np.max(error[grid > 20e-9]) < 1e-3
+    # without the inverse the sections lag by tens of mV
+    assert np.max(np.abs(sections_response(grid, np.interp(grid, time, step), *SECTIONS)
+                         - np.interp(grid, time, step))) > 0.05
+
+
+def test_source_drive_of_a_ramp_leads_by_its_time_constant():
+    time = np.arange(0, 20e-9, 0.1e-9)
+    _, drive = fit.source_drive(time, 1e7 * time, *SECTIONS)
+    lead = 6e3 * 0.6e-12 + 8e3 * 0.17e-12 + 6e3 * 0.17e-12
+    assert drive[50] - 1e7 * time[50] == pytest.approx(1e7 * lead, rel=1e-6)
+
+
+def test_missing_or_garbled_open_circuit_step_fails():
+    time = np.arange(0, 20e-9, 0.1e-9)
+    with pytest.raises(SystemExit):
+        fit.source_drive(time[:5], time[:5], *SECTIONS)
+    with pytest.raises(SystemExit):
+        fit.source_drive(time[::-1], time, *SECTIONS)
+    with pytest.raises(SystemExit):
+        fit.source_drive(time, time, 6e3, 0.0, 8e3, 0.17e-12)
+
+
+def test_thinning_keeps_the_corners():
+    time = np.arange(0, 10.01, 0.1)
+    values = np.minimum(time, 5.0)
+    kept = fit.thin(time, values, 1e-6)
+    assert kept == [0, 50, 100]
+    line = np.interp(time, time[kept], values[kept])
+    assert np.max(np.abs(line - values)) < 1e-9
+
+
 # Steps
 
 TIME = np.arange(0, 1.2e-6 + 1e-12, 0.2e-9)

@@ -22,6 +22,7 @@ SOURCE = os.path.join(bench.ROOT, "model", "rdac8.va")
 OSDI = "rdac8.osdi"
 AMP_TEMPLATE = os.path.join(bench.ROOT, "benches", "model_amp.sp")
 LADDER_TEMPLATE = os.path.join(bench.ROOT, "benches", "model_ladder.sp")
+LADDER_STEP_TEMPLATE = os.path.join(bench.ROOT, "benches", "model_ladder_step.sp")
 SETTLE_TEMPLATE = os.path.join(bench.ROOT, "benches", "model_settle.sp")
 SFDR_TEMPLATE = os.path.join(bench.ROOT, "benches", "model_sfdr.sp")
 STEP_TEMPLATE = os.path.join(bench.ROOT, "benches", "model_step.sp")
@@ -36,6 +37,8 @@ STEP_FALL_AT = 0.7e-6
 STEP_END = 1.2e-6
 STEP_QUANTITIES = {"m6": ("id",)}
 SOURCE_OHM = 12e3
+# largest error of the amplifier deck's piecewise-linear source (V)
+SOURCE_TOLERANCE = 10e-6
 STEP_LSB = 1.22 / 256
 
 # gate charges tried against the amplifier deck's steps: a coarse grid, then a finer one about its best
@@ -86,22 +89,42 @@ def corner_lines(values):
 
 def run_blocks(setting):
     """Ladder, amplifier and dc decks of the circuit, each in the run folder. The amplifier's steps
-    come through the ladder's output network, less the core's own input capacitance."""
+    come from a source that gives the ladder's own open-circuit steps through the ladder's impedance."""
     starting = dc.corner_parameters()
 
     # The ladder and ac decks read no device, so their empty device writes go.
-    for template, name in ((LADDER_TEMPLATE, "model_ladder"), (AMP_TEMPLATE, "model_amp")):
+    for template, name in ((LADDER_TEMPLATE, "model_ladder"), (AMP_TEMPLATE, "model_amp"),
+                           (LADDER_STEP_TEMPLATE, "model_ladder_step")):
         deck, _ = bench.build(template, setting, "core", "xcore", {}, f"{name}_devices.txt")
         deck = "\n".join(line for line in deck.splitlines() if line.strip() != f"wrdata {name}_devices.txt")
         bench.simulate(with_parameters(deck, [starting]), setting.folder, name)
 
-    ladder_ohm, ladder_farad = ladder_network(setting.folder)
-    network = f".param source_ohm={ladder_ohm:.6g} source_farad={max(ladder_farad - core_input(setting.folder), 0):.6g}"
     deck, _ = bench.build(STEP_AMP_TEMPLATE, setting, "core", "xcore", STEP_QUANTITIES, "model_amp_devices.txt")
-    bench.simulate(with_parameters(deck, [starting, network]), setting.folder, "model_amp_step")
+    deck = fill(deck, {"source": source_lines(*ladder_source(setting.folder))})
+    bench.simulate(with_parameters(deck, [starting]), setting.folder, "model_amp_step")
 
     deck, _ = bench.build(dc.TEMPLATE, setting, "core", "xcore", dc.QUANTITIES, dc.DEVICE_FILE)
     bench.simulate(with_parameters(deck, [starting]), setting.folder, "dc")
+
+
+def ladder_source(folder):
+    """Two RC sections fitted to the open ladder's output impedance, and the source voltage that
+    gives the ladder's open-circuit steps through them."""
+    frequency, (impedance,) = stb.read_complex(os.path.join(folder, "model_ladder_step_impedance.txt"), 1)
+    sections = fit.source_sections(frequency, impedance)
+    step = table.read(os.path.join(folder, "model_ladder_step.txt"), ["time", "v(vin)"], "model", 100)
+    if step[0, 0] > 0 or step[-1, 0] < STEP_END:
+        raise SystemExit("model: the ladder's step run does not span the amplifier deck's steps")
+    time, drive = fit.source_drive(step[:, 0], step[:, 1], *sections)
+    return sections, time, drive
+
+
+def source_lines(sections, time, drive):
+    first_ohm, first_farad, second_ohm, second_farad = sections
+    words = [f"{time[k]:.6g} {drive[k]:.7g}" for k in fit.thin(time, drive, SOURCE_TOLERANCE)]
+    return (["vsrc src 0 pwl("] + [f"+ {' '.join(words[k:k + 6])}" for k in range(0, len(words), 6)] + ["+ )"]
+            + [f"rsrc1 src section {first_ohm:.6g}", f"csrc1 section 0 {first_farad:.6g}",
+               f"rsrc2 section vin {second_ohm:.6g}", f"csrc2 vin 0 {second_farad:.6g}"])
 
 
 def ladder_network(folder):
@@ -146,6 +169,8 @@ def parameters(folder, reference):
 
     ladder_ohm, ladder_farad = ladder_network(folder)
     core_farad = core_input(folder)
+    frequency_s, (impedance_s,) = stb.read_complex(os.path.join(folder, "model_ladder_step_impedance.txt"), 1)
+    first_ohm, first_farad, second_ohm, second_farad = fit.source_sections(frequency_s, impedance_s)
 
     step = table.read(os.path.join(folder, "model_amp_step.txt"), ["time", "v(vin)", "v(out)"], "model", 100)
     rise, fall = fit.slew_rates(step[:, 0], step[:, 2], STEP_RISE_AT, STEP_FALL_AT, STEP_END)
@@ -180,6 +205,10 @@ def parameters(folder, reference):
         "ladder_kohm": ladder_ohm / 1e3,
         "ladder_pf": ladder_farad * 1e12,
         "core_input_pf": core_farad * 1e12,
+        "source_first_kohm": first_ohm / 1e3,
+        "source_first_pf": first_farad * 1e12,
+        "source_second_kohm": second_ohm / 1e3,
+        "source_second_pf": second_farad * 1e12,
         "divider_ratio": ratio,
         "ladder_offset_lsb": ladder["offset"] * 2**fit.BITS,
         "ladder_superposition_lsb": ladder["superposition_lsb"],
@@ -203,9 +232,8 @@ def step_trials(folder, model, reference, charges, name):
     """Settling errors (%, the larger of rise and fall) and RMS errors (LSB) of the model against
     the amplifier deck's steps, for each (rise, fall) gate charge.
 
-    The trials are the whole model, code 0 to 255 and back at the deck's times. The core settles
-    alike from the deck's 12 kOhm and from the ladder, while the model's charge terms act through
-    the source that they meet, so the fit must see the ladder's own output network.
+    The trials are the whole model, code 0 to 255 and back at the deck's times, since the model's
+    charge terms act through its own ladder network.
     """
     trial = dict(model)
     lines = []
