@@ -272,10 +272,10 @@ named check to fail. Each is a slip that a designer could make.
      - replica load drawn at the main load's resistance instead of three
        times it, in schematic and layout
      - gain row (whole DAC)
-   * - ladder_msb_unit_short
-     - first unit of the ladder's MSB leg at l = 120 um instead of 210 um,
-       which the model's fitted bit weights carry
-     - sfdr row (model)
+   * - replica_miller_side_swapped
+     - replica Miller capacitor drawn 82 um square instead of 28 um, in
+       schematic and layout, which the model's fit follows only in part
+     - model_settling row (model against transistors)
    * - ldac_same_edge_takes_din
      - a load on a write edge takes din instead of the input register
      - logic_bench row (testbench)

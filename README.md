@@ -67,8 +67,12 @@ of 2026-12-25: drc, lvs and pex pass, the locked row core_gain is 73.76 dB
 at worst (ss_cold, extracted core, no mismatch) against at least 60 dB, and
 the core measures 196 um x 225 um. Its faults check plants a replica
 feedback unit drawn short in the layout alone, which LVS catches. The faults
-check of rdac8.toml plants a replica load drawn at a third of its resistance
-in schematic and layout alike, which the gain row catches.
+check of rdac8.toml plants three: a replica load drawn at a third of its
+resistance in schematic and layout alike, which the gain row catches, a
+replica Miller capacitor drawn 82 um square instead of 28 um, which the
+model's fit follows only in part so that the model_settling row catches it,
+and a code register whose load on a write edge takes din, which the
+self-checking testbench catches.
 
 Rows of the project's own configuration, from the design review's findings
 (same run, core extracted):
