@@ -236,7 +236,7 @@ def results(root, config, build, pending):
             "row": row["name"],
             "locked": row["locked"],
             "limit": limit_text(row),
-            "figure": "none" if found is None else f"{found[0]:.4g}" + f" {row['unit']}" * bool(row.get("unit")),
+            "figure": "none" if found is None else f"{found[0]:.4g} {row.get('unit', '')}".rstrip(),
             "where": "" if found is None else place(found[1]),
             "source": source(row, name, build, found),
             "status": status(row, items.get(re.sub(r"\s+", "_", row["name"])), notes, pending, found is not None),

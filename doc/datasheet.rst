@@ -237,6 +237,10 @@ the marked point, 100 kHz.
 
 The main amplifier's input difference v(vin) - v(fbm) against the output
 over 0.2 V to 1.42 V. Its peak-to-peak change sets the effective gain.
+Note that this nominal run has no mismatch, so the difference moves by only
+about 14 uV and steps of a few uV between the sweep's blocks are the
+solver's tolerance. The gain row is decided under mismatch, where the
+difference moves by about 0.5 mV.
 
 .. image:: plots/effective_gain.png
 
@@ -245,8 +249,11 @@ input with the replica path active.
 
 .. image:: plots/loop_gain.png
 
-The spectrum of the model's output for a full-scale 100 kHz sine updated at
-2 MS/s, the condition of the sfdr row.
+The spectrum of the model's output for a full-scale sine of 101.6 kHz (13
+cycles in 256 updates at 2 MS/s), the condition of the sfdr row. The output
+is sampled eight times an update, so the images of the updates around
+2 MHz and its multiples show too. The sfdr row searches for spurs up to
+1 MHz.
 
 .. image:: plots/model_spectrum.png
 

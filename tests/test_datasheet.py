@@ -153,3 +153,24 @@ def test_commit_must_be_a_hash(project):
     with pytest.raises(SystemExit):
         main_with(project, "latest")
     assert not (project / "out.rst").exists()
+
+
+def test_row_without_unit(project):
+    with open(project / "signoff" / "demo.limits.toml", "a") as handle:
+        handle.write('\n[[spec]]\nname = "logic_bench"\nfigure = "logic_bench.failures"\nmax = 0\n'
+                     'about = "testbench failures"\ncorners = ["tt"]\nreason = "no corner"\n')
+    spec = project / "build" / "signoff" / "demo" / "spec"
+    with open(spec / "values.csv", "a") as handle:
+        handle.write("logic_bench,tt,3,,schematic\n")
+    table = (spec / "table.md").read_text().splitlines()
+    table.insert(8, "| testbench failures | at most 0 | 3 |  | tt | 3 | 3 | failed |")
+    (spec / "table.md").write_text("\n".join(table) + "\n")
+    report = json.loads((project / "build" / "signoff" / "demo" / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "logic_bench", "status": "fail", "text": "3 (at most 0) at tt"})
+    (project / "build" / "signoff" / "demo" / "report.json").write_text(json.dumps(report))
+    (spec / "logic_bench").mkdir()
+
+    line = lines_of(project)["logic_bench"]
+    assert line["figure"] == "3"
+    assert line["limit"] == "at most 0"
+    assert line["source"] == "RTL"

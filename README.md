@@ -29,19 +29,22 @@ into the main output, so the main amplifier supplies only the error current.
 
 ## Results
 
-Figures from the whole `signoff run signoff/rdac8.toml` of 2026-12-25, with the output core
-extracted from its layout (capacitance only) and the ladder, switches and
-bias simulated from their schematics. signoff labels these rows "on the
-schematic" because those three blocks have no layout. Each figure is the
+Figures from `.ci/run` on a clean clone of commit 6ba68f0 on 2026-12-25,
+which runs the whole `signoff run` of both configurations. The output core
+is extracted from its layout (capacitance only), and the ladder, switches
+and bias are simulated from their schematics. signoff labels these rows
+"on the schematic" because those three blocks have no layout, and it labels
+the model's rows the same way. Each figure is the
 worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high)
 and ff_hot (ff, 1.98 V, 85 C, res and cap low), the four crossing corners
 of the project's own configuration (ss_lv_cold_rlow, ff_lv_hot_rlow,
 ff_hv_cold_rlow and ss_lv_hot_rhigh: low supply with res low cold and hot,
 high supply cold with res low, low supply hot with res high) and, where
 the row has them, 30 mismatch samples a corner. Rows with a corners list
-run there only. The one failing row of that run that is not built work
-still to come is review_amp_gain, which signoff/pending carries with its
-reason, so the run ends SIGNOFF OPEN.
+run there only. The one failing row of that run is review_amp_gain, a row
+of the project's own that signoff/pending carries with its reason, so
+rdac8.toml ends SIGNOFF OPEN. The datasheet (doc/datasheet.rst) has the
+same figures in its generated table.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
@@ -56,16 +59,25 @@ reason, so the run ends SIGNOFF OPEN.
 | phase_margin | at least 55 deg | 58.63 deg | ff_hv_cold_rlow | met, core extracted |
 | replica_phase_margin | at least 55 deg | 58.48 deg | ff_hv_cold_rlow | met, core extracted |
 | supply_current | at most 4 mA | 3.80 mA | tt | met, core extracted |
-| function (code sequence, 2 MS/s) | at most 0.5 LSB | 0.053 LSB | ff_lv_hot_rlow | met, core extracted |
-| function_ramp (256 codes, 2 MS/s) | at most 0.5 LSB | 0.025 LSB | tt | met, core extracted |
+| function (code sequence, 2 MS/s) | at most 0.5 LSB | 0.053 LSB | ff_lv_hot_rlow | met, core extracted, routed logic |
+| function_ramp (256 codes, 2 MS/s) | at most 0.5 LSB | 0.025 LSB | tt | met, core extracted, routed logic |
+| model_settling (model against transistors) | at most 15 % | 5.71 % | ff_lv_hot_rlow | met, model against the extracted core |
+| logic_bench (testbench failures) | at most 0 | 0 | | met, RTL |
+| logic_bench_checks | at least 256 | 645 | | met, RTL |
+| logic_reset (unknown outputs after reset) | at most 0 | 0 | | met, RTL |
+| logic_route (route violations) | at most 0 | 0 | | met, flow |
+| logic_setup_slow | at least 0 ns | 13.58 ns | ss_100C_1v60 | met, flow |
+| logic_hold_slow | at least 0 ns | 0.235 ns | ss_100C_1v60 | met, flow |
+| logic_setup_fast | at least 0 ns | 15.08 ns | ff_n40C_1v95 | met, flow |
+| logic_hold_fast | at least 0 ns | 0.090 ns | ff_n40C_1v95 | met, flow |
 | gain_stretch (stretch) | at least 74 dB | 68.48 dB | ss_cold, sample 2 | missed after three attempts, core extracted |
-| sfdr (stretch) | at least 50 dBc | none | | not measured: the model is not built |
-| model_settling, logic rows | | none | | not built yet, listed in signoff/pending |
+| sfdr (stretch, 101.6 kHz sine at 2 MS/s) | at least 50 dBc | 60.89 dBc | ff_hot | met, model |
+| core_gain (core.toml, no mismatch) | at least 60 dB | 73.23 dB | ff_hot | met, core extracted |
 
 The drawn core has its own configuration, `signoff run signoff/core.toml`
-of 2026-12-25: drc, lvs and pex pass, the locked row core_gain is 73.76 dB
-at worst (ss_cold, extracted core, no mismatch) against at least 60 dB, and
-the core measures 196 um x 225 um. Its faults check plants a replica
+of the same CI run: drc, lvs and pex pass, the locked row core_gain is
+73.23 dB at worst (ff_hot, extracted core, no mismatch), and the core
+measures 196 um x 225 um. Its faults check plants a replica
 feedback unit drawn short in the layout alone, which LVS catches. The faults
 check of rdac8.toml plants three: a replica load drawn at a third of its
 resistance in schematic and layout alike, which the gain row catches, a
@@ -75,7 +87,8 @@ and a code register whose load on a write edge takes din, which the
 self-checking testbench catches.
 
 Rows of the project's own configuration, from the design review's findings
-(same run, core extracted):
+(same run, core extracted; the two switch rows come from the ladder and
+switches alone, on their schematics):
 
 | row | bound | figure | worst at |
 |---|---|---|---|
@@ -89,18 +102,22 @@ Rows of the project's own configuration, from the design review's findings
 | review_m6r_saturation | at least 0 V | 0.016 V | ff_lv_hot_rlow |
 | review_pair_saturation_low (input pair at code 0) | at least 0 V | 0.011 V | ff_lv_hot_rlow |
 | review_pair_saturation_high (input pair at code 255) | at least 0 V | 0.521 V | ff_lv_hot_rlow |
-| review_replica_offset (replica's offset less the main's) | at most 1 mV | 0.78 mV | ff_hot |
+| review_replica_offset (replica's offset less the main's) | at most 1 mV | 0.77 mV | ff_hot |
 | review_amp_gain (amp_main's a_m in the circuit) | at least 48 dB | 39.30 dB | ff_lv_hot_rlow, code 255: missed, in signoff/pending |
 
-In the same run the whole sign-off took 38 minutes of wall time on 8
-cores, the codes transient 81 s at tt (with the other runs beside it) and
-the 256-code ramp 931 s. The curves below come from the typical-corner folders of that
-run (core extracted), drawn by `make plots`, and the layout plot from
-`make layout-plot`:
+In the same run CI took 4227 s (70 minutes) of wall time on 8 cores, over
+the 30-minute aim. The sign-off's spec check took 3116 s, of which the
+256-code ramp took 1249 s and started only 31 minutes in. The codes
+transient took 89 to 114 s a corner, and the faults check took 1005 s.
+The curves below come from the typical-corner folders of that run, drawn
+by `make plots`, and the layout plot from `make layout-plot`:
 
 ![settling](doc/plots/settling.png)
 ![linearity](doc/plots/linearity.png)
+![noise](doc/plots/noise.png)
+![effective gain](doc/plots/effective_gain.png)
 ![loop gain](doc/plots/loop_gain.png)
+![model spectrum](doc/plots/model_spectrum.png)
 ![core layout](doc/plots/core_layout.png)
 
 ## Pins
