@@ -198,11 +198,11 @@ def test_source_drive_gives_the_open_circuit_step():
                          - np.interp(grid, time, step))) > 0.05
 
 
-def test_source_drive_of_a_ramp_leads_by_its_time_constant():
+def test_source_drive_of_a_ramp_is_ahead_by_its_time_constant():
     time = np.arange(0, 20e-9, 0.1e-9)
     _, drive = fit.source_drive(time, 1e7 * time, *SECTIONS)
-    lead = 6e3 * 0.6e-12 + 8e3 * 0.17e-12 + 6e3 * 0.17e-12
-    assert drive[50] - 1e7 * time[50] == pytest.approx(1e7 * lead, rel=1e-6)
+    advance = 6e3 * 0.6e-12 + 8e3 * 0.17e-12 + 6e3 * 0.17e-12
+    assert drive[50] - 1e7 * time[50] == pytest.approx(1e7 * advance, rel=1e-6)
 
 
 def test_missing_or_garbled_open_circuit_step_fails():

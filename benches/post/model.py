@@ -45,11 +45,11 @@ STEP_LSB = 1.22 / 256
 COARSE_FARAD = np.arange(0, 1.001e-12, 0.1e-12)
 FINE_FARAD = np.arange(-0.05e-12, 0.0501e-12, 0.025e-12)
 
-# SFDR record: 13 cycles in 256 updates at 2 MS/s (101.5625 kHz), after a lead-in of 8 updates
+# SFDR record: 13 cycles in 256 updates at 2 MS/s (101.5625 kHz), after a run-in of 8 updates
 UPDATE_HZ = 2e6
 SAMPLES = 256
 CYCLES = 13
-LEAD = 8
+RUN_IN = 8
 OVERSAMPLING = 8
 CODE_EDGE = 1e-9
 
@@ -349,11 +349,11 @@ def code_sources(codes, vdd, update_hz=UPDATE_HZ, edge=CODE_EDGE):
     return lines
 
 
-def sample_times(samples, lead, oversampling, update_hz=UPDATE_HZ):
+def sample_times(samples, run_in, oversampling, update_hz=UPDATE_HZ):
     """Sampling instants of the record: oversampling points an update, each in the middle of its share,
-    from the end of the lead-in over exactly samples updates."""
+    from the end of the run-in over exactly samples updates."""
     step = 1 / (update_hz * oversampling)
-    return lead / update_hz + (np.arange(samples * oversampling) + 0.5) * step
+    return run_in / update_hz + (np.arange(samples * oversampling) + 0.5) * step
 
 
 def sfdr(values, cycles, samples):
@@ -376,10 +376,10 @@ def sfdr(values, cycles, samples):
     return 20 * math.log10(fundamental / np.max(band)), levels
 
 
-def model_sfdr(folder, model, reference, samples=SAMPLES, cycles=CYCLES, lead=LEAD, oversampling=OVERSAMPLING):
+def model_sfdr(folder, model, reference, samples=SAMPLES, cycles=CYCLES, run_in=RUN_IN, oversampling=OVERSAMPLING):
     codes = sine_codes(samples, cycles)
-    sequence = np.concatenate([codes[-lead:], codes])
-    stop = (lead + samples) / UPDATE_HZ
+    sequence = np.concatenate([codes[-run_in:], codes])
+    stop = (run_in + samples) / UPDATE_HZ
     with open(SFDR_TEMPLATE) as handle:
         deck = fill(handle.read(), {
             "parameters": model_lines(model),
@@ -389,7 +389,7 @@ def model_sfdr(folder, model, reference, samples=SAMPLES, cycles=CYCLES, lead=LE
         })
     bench.simulate(with_parameters(deck, corner_lines(reference)), folder, "model_sfdr")
     data = table.read(os.path.join(folder, "model_sfdr.txt"), ["time", "v(out)"], "model", 100)
-    times = sample_times(samples, lead, oversampling)
+    times = sample_times(samples, run_in, oversampling)
     if data[0, 0] > times[0] or data[-1, 0] < times[-1] or np.any(np.diff(data[:, 0]) < 0):
         raise SystemExit("model: the sine run does not span its record")
     value, levels = sfdr(np.interp(times, data[:, 0], data[:, 1]), cycles, samples)
