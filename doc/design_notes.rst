@@ -216,84 +216,31 @@ In-circuit gain of the main amplifier at the ends of the range
    device buys little at 0.2 V for four times the area, and a wider one at
    gm/ID 12 gets to 0.42. Even an Mc with no conductance at all would
    leave a_m at 47.6 dB there. Most of the missing 8.6 dB has to come from
-   the first stage. Three attempts are recorded, each with the main
-   amplifier and the replica changed alike, on scratch copies of the
-   schematic (``signoff sim``). Attempts 2 and 3 ran stb and dc (without
-   mismatch) at all seven corners, settle at tt, ss_cold, ff_hot,
-   ff_lv_hot_rlow and ss_lv_cold_rlow, and iq at tt.
+   the first stage.
 
-   1. A longer first-stage NMOS mirror (L = 3 um, 84 um) added 2 to
-      2.5 dB, but the phase margins fell to 50.2 deg (main) and 46.3 deg
-      (replica) at ff_hot.
-   2. The NMOS diodes and mirrors at L = 4 um and 112 um a unit (the same
-      gm/ID), the PMOS mirror at L = 2 um and 60 um, and the compensation
-      set again for the mirror pole, which moves from about 70 MHz to
-      17 MHz at ff_lv_hot_rlow. The main unit's Miller capacitor went to
-      3.6 pF (42 um) and the replica's to 2.8 pF (37 um), each with a
-      4.7 kOhm nulling resistor (l = 40 um), which puts a left-half-plane
-      zero near the mirror pole. a_m rose by 5.7 dB at every corner and
-      code, but stayed at 45.1 dB at ff_lv_hot_rlow and 46.7 dB at
-      ss_lv_hot_rhigh, both at code 255. The phase margins were at least
-      72.8 deg (main) and 58.9 deg (replica), both at ff_hv_cold_rlow.
-      With the old compensation they had been 32.8 and 28.8 deg at ff_hot.
-      The effective gain was at least 73.2 dB (ss_lv_cold_rlow), the
-      range 0.101 V to 1.520 V and the supply current 3.79 mA at tt.
-      Settling at ss_cold grew from 90 ns to 201 ns, most of it in the
-      linear part (36 ns to 128 ns), as expected of the slow doublet that
-      the zero and the mirror pole leave where they do not cancel. The
-      smallest M6 current on a falling step fell from 0.152 to 0.086 mA
-      at ss_lv_cold_rlow, under the review's 0.1 mA. The row was missed
-      at two corners.
-   3. Attempt 2 with the output devices twice as wide, to sit deeper in
-      saturation at the ends of the range. Mc and M6r were 960 um
-      (96 fingers) a unit, M6 and Mdr 200 um, and the dummy's diode
-      80 um, which keeps every current where it was. The doubled gate load
-      on rn1 took the replica's margin down to 44.7 deg, and both Miller
-      capacitors went up as well, the main unit's to 4.5 pF (47 um) and
-      the replica's to 2.9 pF (38 um), with 4.7 kOhm in each. a_m was at
-      least 50.1 dB (ff_lv_hot_rlow, code 255), and the phase margins at
-      least 81.4 deg and 59.0 deg (ff_hv_cold_rlow). The effective gain
-      was at least 74.6 dB, Mc was 62 mV into saturation at the top of the
-      range at ff_lv_hot_rlow (16 mV before), and the supply current was
-      3.79 mA at tt. Settling, however, took 258 ns at ss_cold, over the
-      250 ns row, and the M6 current on a falling step fell to 0.069 mA at
-      ss_lv_cold_rlow. With 4.1 pF (45 um) and 2.6 pF (36 um) the replica
-      had only 54.4 deg at ff_hv_cold_rlow. We found no pair of capacitors
-      that meets both the margin and the settling.
-
-   The row stays open with its figure in signoff/pending. Without
-   cascodes the missing gain has to come from a first-stage mirror whose
-   pole sits near the crossover, and in these sizings the compensation
-   that holds 55 deg with it cost more settling time than the 250 ns row
-   leaves.
+   Three attempts are recorded in doc/attempts, each with the main
+   amplifier and the replica changed alike: *a longer first-stage mirror*
+   (phase margins under 55 deg), *long mirrors with the compensation set
+   again* (45.1 dB at worst, and M6 under 0.1 mA on a falling step) and
+   *twice the output width* (50.1 dB, but 258 ns of settling at ss_cold).
+   Without cascodes the missing gain has to come from a first-stage mirror
+   whose pole sits near the crossover, and the compensation that holds
+   55 deg with it costs more settling time than the 250 ns row leaves. The
+   row is a row of the project's own, out of reach with those three
+   records, and stays unmet in signoff/pending with its best figure.
 
 Stretch row: effective gain of 74 dB
    The stretch row asks for 74 dB at every corner and sample. Three
-   attempts were run on the schematic, each with the dc bench at tt,
-   ss_cold and ff_hot under 30 mismatch samples (scratch copies of the
-   circuit, ``signoff sim``, 2026-12-25).
-
-   1. The repaired output stage above. Its worst sample is 69.4 dB
-      (ss_cold), with medians of 73.7 dB at ss_cold and 73.5 dB at
-      ff_hot. On the extracted core (``signoff run`` of 2026-12-25) it is
-      68.5 dB, with medians of 74.2 and 73.2 dB. The poly replica load
-      against the exact 1 kOhm load leaves
-      Delta at +0.09 at ss_cold and -0.13 at ff_hot, and the mid-code a_m
-      of about 51 dB cannot cover 74 dB there.
-   2. A longer first-stage NMOS mirror (L = 3 um, 84 um) to raise a_m.
-      The worst sample rose to 71.6 dB (ss_cold) and 74.2 dB (ff_hot),
-      medians 76.3 and 75.5 dB, but the phase margins fell to 50.2 deg
-      (main) and 46.3 deg (replica) at ff_hot, under the 55 deg binding
-      row. The mirror's pole moves down with its gate area.
-   3. The replica load centred 2.3 % high (52.6 um units), so that Delta
-      is split evenly between the two resistor corners. ff_hot improved
-      (worst 73.9 dB) and ss_cold fell (worst 68.4 dB), since the
-      resistor spread of +-14 % is larger than anything a fixed value
-      can centre.
-
-   The row is still missed. Reaching it would take a replica load that
-   tracks an exact external resistor, or a third gain stage, and the
-   stretch row stays printed with its best figure.
+   attempts are recorded in doc/attempts, each run with the dc bench at
+   tt, ss_cold and ff_hot under 30 mismatch samples: *the repaired output
+   stage* (68.48 dB at ss_cold, sample 2, extracted core), *a longer
+   first-stage mirror* (71.6 dB, and phase margins under 55 deg) and *a
+   re-centred replica load* (ff_hot better, ss_cold worse). The resistor
+   spread of the poly replica load is larger than a fixed value can
+   centre, and reaching the row would take a replica load that tracks an
+   exact external resistor, or a third gain stage. The locked row lists
+   the three records as out of reach, and it stays printed with its best
+   figure.
 
 Benches
 -------
