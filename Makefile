@@ -9,7 +9,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/model.mk
 
-.PHONY: all setup build test pytest signoff wall-times budget gmid plots datasheet clean
+.PHONY: all setup build test pytest signoff wall-times profile budget gmid plots datasheet clean
 
 all: build
 
@@ -31,7 +31,7 @@ test: build pytest
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
-	@$(MAKE) --no-print-directory wall-times
+	@$(MAKE) --no-print-directory wall-times profile
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Wall time of each whole-circuit transient in the last run; a run folder without it fails
@@ -42,6 +42,10 @@ wall-times:
 		line=$$(grep -m1 '^wall_s = ' "$$log") || { echo "no wall_s in $$log" >&2; exit 1; }; \
 		echo "$$(basename $$(dirname $$(dirname $$log))) $$(basename $$(dirname $$log)): $$line"; found=$$((found + 1)); \
 	done; [ $$found -ge 2 ] || { echo "no codes or ramp run found" >&2; exit 1; }
+
+# Run count, core-seconds and slowest run of each bench and fault in the last sign-off
+profile:
+	$(PYTHON) benches/profile.py $(foreach config,$(SIGNOFF_CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 # The main job: the whole sign-off with its table of results
 signoff: build
