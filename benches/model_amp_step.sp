@@ -31,7 +31,8 @@ set num_threads=1
 set wr_singlescale
 save v(vin) v(out)
 * devices: save
-tran 0.2n 1.2u 0.1u
+* 1 ns steps at most, as the settling times and slew rates read from it are interpolated
+tran 1n 1.2u 0.1u 1n
 set wr_vecnames
 wrdata model_amp_step.txt v(vin) v(out)
 * devices: write

@@ -10,8 +10,8 @@ rrh rh vrefh 2
 vrl rl 0 {vrefl}
 rrl rl vrefl 2
 
-* all bits together: code 0, 255 at 2 us, 0 at 3 us, 1 ns edges through 1 kOhm
-vcode code 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0)
+* all bits together: code 0, 255 at 0.5 us, 0 at 1.5 us, 1 ns edges through 1 kOhm
+vcode code 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.5u {vdd} 1.501u 0)
 rd0 code d0 1k
 rd1 code d1 1k
 rd2 code d2 1k
@@ -32,7 +32,9 @@ cload out 0 10p
 pre_osdi rdac8.osdi
 set num_threads=1
 save v(out) v(code)
-tran 0.2n 4u 1.5u
+* the settle bench's time steps
+option trtol=1
+tran 2n 2.5u 0.2u 2n
 set wr_singlescale
 set wr_vecnames
 wrdata model_settle.txt v(code) v(out)

@@ -12,8 +12,8 @@ vrl rl 0 {vrefl}
 rrl rl vrefl 2
 ib 0 ibias 20u
 
-* all bits together: code 0, 255 at 2 us, 0 at 3 us, 1 ns edges through 1 kOhm
-vcode code 0 pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0)
+* all bits together: code 0, 255 at 0.5 us, 0 at 1.5 us, 1 ns edges through 1 kOhm
+vcode code 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.5u {vdd} 1.501u 0)
 rd0 code d0 1k
 rd1 code d1 1k
 rd2 code d2 1k
@@ -33,7 +33,11 @@ cload out 0 10p
 set num_threads=1
 save v(out) v(code)
 * devices: save
-tran 0.2n 4u 1.5u
+* Steps of 2 ns at most, as the band exit and the 90 % point are interpolated between points.
+* A truncation tolerance of 1 (default 7) keeps the steps fine while the output slews, which is
+* where M6 carries its least current.
+option trtol=1
+tran 2n 2.5u 0.2u 2n
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(code) v(out)

@@ -310,23 +310,29 @@ def source_sections(frequency, impedance, low=1e5, high=3e8):
     if relative[-1] > 0.9:
         fail("source impedance: no capacitance shows in the sweep")
 
-    def error(share, first, second):
-        trial = section_impedance(frequency[band], share * total, first, (1 - share) * total, second)
-        return float(np.sum(np.abs(np.log(trial / impedance[band])) ** 2))
+    s = 2j * math.pi * frequency[band]
+    target = impedance[band]
+
+    def grid_best(shares, firsts, seconds):
+        """(error, share, first, second) of least error, the earlier point on a tie."""
+        found = None
+        for share in shares:
+            inner = (1 - share) * total + share * total / (1 + s * (share * total) * firsts[:, None])
+            trial = 1 / (s * seconds[:, None] + 1 / inner[:, None, :])
+            errors = np.sum(np.abs(np.log(trial / target)) ** 2, axis=-1)
+            first, second = np.unravel_index(np.argmin(errors), errors.shape)
+            if found is None or errors[first, second] < found[0]:
+                found = (float(errors[first, second]), share, firsts[first], seconds[second])
+        return found
 
     # the capacitances from the sweep's corner, whatever the resistance
     corner = corner_capacitance(frequency, impedance, total)
-    shares = np.linspace(0.05, 0.95, 19)
     farads = corner * np.geomspace(0.01, 20, 60)
-    best_point = min(((error(share, first, second), share, first, second)
-                      for share in shares for first in farads for second in farads))
+    best_point = grid_best(np.linspace(0.05, 0.95, 19), farads, farads)
     for _ in range(2):
         _, share, first, second = best_point
-        shares = np.clip(share + np.linspace(-0.05, 0.05, 11), 0.01, 0.99)
-        best_point = min(((error(trial_share, trial_first, trial_second), trial_share, trial_first, trial_second)
-                          for trial_share in shares
-                          for trial_first in first * np.geomspace(0.8, 1.25, 15)
-                          for trial_second in second * np.geomspace(0.8, 1.25, 15)))
+        best_point = grid_best(np.clip(share + np.linspace(-0.05, 0.05, 11), 0.01, 0.99),
+                               first * np.geomspace(0.8, 1.25, 15), second * np.geomspace(0.8, 1.25, 15))
     residual, share, first, second = best_point
     rms = math.sqrt(residual / np.count_nonzero(band))
     if rms > 0.05:

@@ -362,7 +362,7 @@ def test_model_settle_deck_has_the_settle_stimulus():
         with open(os.path.join(ROOT, "benches", path)) as handle:
             return [line for line in handle.read().splitlines()
                     if line.split()[:1] and line.split()[0][:2] in ("vc", "rd", "rl", "cl", "vr", "rr", "vm")
-                    or line.startswith("tran")]
+                    or line.startswith(("tran", "option"))]
     assert stimulus("model_settle.sp") == stimulus("settle.sp")
 
 

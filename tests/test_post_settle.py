@@ -33,7 +33,8 @@ def figures(folder):
     return settle.figures(folder / "settle.txt", folder / "settle_devices.txt")
 
 
-TIME = np.arange(1.5e-6, 4.0e-6 + 1e-12, 0.1e-9)
+TIME = np.arange(settle.RISE_AT - 0.3e-6, settle.END_AT + 1e-12, 0.1e-9)
+COARSE = np.arange(settle.RISE_AT - 0.3e-6, settle.END_AT + 1e-12, 2e-9)
 
 
 def expected(tau, step=1.22):
@@ -45,7 +46,19 @@ def test_exponential_settling_time(tmp_path):
     result = figures(tmp_path)
     assert result["rise_ns"] == pytest.approx(expected(15e-9) * 1e9, rel=0.01)
     assert result["fall_ns"] == pytest.approx(expected(15e-9) * 1e9, rel=0.01)
-    assert result["rise_slew_ns"] == pytest.approx(15 * np.log(10), rel=0.02)
+    assert result["rise_slew_ns"] == pytest.approx(15 * np.log(10), rel=0.002)
+    assert result["fall_slew_ns"] == pytest.approx(15 * np.log(10), rel=0.002)
+
+
+def test_coarse_points_are_interpolated(tmp_path):
+    # 2 ns apart, so that a figure taken at a sample would be off by up to 2 ns
+    write(tmp_path, COARSE, response(COARSE, 12e-9, 17e-9))
+    result = figures(tmp_path)
+    assert result["rise_ns"] == pytest.approx(expected(12e-9) * 1e9, abs=0.2)
+    assert result["fall_ns"] == pytest.approx(expected(17e-9) * 1e9, abs=0.2)
+    assert result["rise_slew_ns"] == pytest.approx(12 * np.log(10), abs=0.2)
+    assert result["fall_slew_ns"] == pytest.approx(17 * np.log(10), abs=0.2)
+    assert result["fall_linear_ns"] == pytest.approx(result["fall_ns"] - 17 * np.log(10), abs=0.2)
 
 
 def test_rise_and_fall_are_not_swapped(tmp_path):

@@ -12,9 +12,9 @@ DATA_FILE = "settle.txt"
 DEVICE_FILE = "settle_devices.txt"
 QUANTITIES = {"m6": ("id",)}
 LSB = (0.71 - 0.1) * 2 / 256
-RISE_AT = 2.0e-6
-FALL_AT = 3.0e-6
-END_AT = 4.0e-6
+RISE_AT = 0.5e-6
+FALL_AT = 1.5e-6
+END_AT = 2.5e-6
 
 
 def load(path, device_path):
@@ -49,9 +49,14 @@ def settling(time, out, start, stop, band=0.5 * LSB):
     edge = final + np.sign(v[last] - final) * band
     exit_time = np.interp(edge, sorted([v[last], v[last + 1]]), [t[last], t[last + 1]]
                           if v[last] < v[last + 1] else [t[last + 1], t[last]])
+    # the 90 % crossing, interpolated as the band exit is
     progress = (v - initial) / step
     reach = np.flatnonzero(progress >= 0.9)
-    slew_time = t[reach[0]] - start
+    first = reach[0]
+    if first == 0:
+        raise SystemExit(f"settle: already at 90 % at the edge at {start * 1e6:.1f} us")
+    crossing = np.interp(0.9, progress[first - 1:first + 1], t[first - 1:first + 1])
+    slew_time = crossing - start
     return exit_time - start, slew_time, abs(step)
 
 
