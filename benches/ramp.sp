@@ -15,14 +15,8 @@ rrefl refl vrefl 1
 * 20 uA bench current into the bias diode
 ib vdd ibias 20u
 
-* 8 MHz clock with 1 ns edges, reset low from 20 ns to 200 ns
-vclk clk 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
-vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 200n 0 201n {vdd})
-ain [clk rst_n] [clk_d rst_n_d] in_bridge
-.model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
-
-* ramp sequencer and rdac8_ctrl in Icarus
-alogic [clk_d rst_n_d] [d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic
+* clock, reset, ramp sequencer and rdac8_ctrl in Icarus
+alogic null [d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ramp.vvp"]
 
 * code bits through kit buffers to the pins
@@ -47,8 +41,18 @@ xdac d0 d1 d2 d3 d4 d5 d6 d7 vrefh vrefl ibias out vdd 0 rdac8
 rload out mid 1k
 cload out 0 10p
 
+* This source only sets breakpoints, so that a time point falls on each sample (2.5 ns
+* before a slot's edge) and on each edge.
+vmarks marks 0 pwl(0 0 935n 0 937.5n 1 1435n 0) r=935n
+
+.options klu
+
 .control
 set num_threads=1
+* ngspice drops trtol from 7 to 1 in any circuit with A devices. Here they only drive
+* piecewise-linear bridge outputs with breakpoints at the corners, so the transistors keep
+* the default of the other transients.
+set xtrtol=7
 let wall_start = `date +%s`
 save v(out) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
@@ -58,7 +62,8 @@ let slots = 256
 let first = 937.5n
 let grid = 2.5n
 let stop = first + slots * 500n
-tran $&grid $&stop 0 5n
+* Steps longer than 25 ns move the samples by tens of uV.
+tran $&grid $&stop 0 25n
 
 let vout = v(out)
 let code = v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4) + 32 * v(code5) + 64 * v(code6) + 128 * v(code7)

@@ -1,19 +1,33 @@
 `timescale 1ns / 1ps
 
-// Logic of the whole-circuit transients: the code sequencer feeding rdac8_ctrl.
+// Logic of the whole-circuit transients: clock, reset, code sequencer and rdac8_ctrl.
 
 module dac_logic #(
     parameter bit RAMP = 1'b0
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
     output logic [7:0] d,
     output logic [7:0] code
 );
 
+    // 8 MHz clock, first rising edge at 62.5 ns, reset low from 20 ns to 200 ns
+    localparam real HALF_PERIOD = 62.5;
+    localparam real RESET_START = 20.0;
+    localparam real RESET_END = 200.0;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
     logic [7:0] din;
     logic       we;
     logic       ldac;
+    logic [7:0] slot_code;
+
+    // The clock and reset stay inside Icarus, so their edges cost the analog solver no time points.
+    always #(HALF_PERIOD) clk = ~clk;
+
+    initial begin
+        #(RESET_START) rst_n = 1'b0;
+        #(RESET_END - RESET_START) rst_n = 1'b1;
+    end
 
     code_sequencer #(.RAMP(RAMP)) sequencer (
         .clk  (clk),
@@ -21,8 +35,12 @@ module dac_logic #(
         .din  (din),
         .we   (we),
         .ldac (ldac),
-        .code (code)
+        .code (slot_code)
     );
+
+    // d_cosim loses an output change that another one follows within a third of its 1 ns delay,
+    // so code moves 1 ns after the clock edge, clear of d (one 0.1 ns flop delay after it).
+    assign #1 code = slot_code;
 
     rdac8_ctrl ctrl (
         .clk  (clk),
