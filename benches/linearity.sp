@@ -37,48 +37,88 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefh vrefl ibias out vdd 0 rdac8
 rload out mid 1k
 cload out 0 10p
 
-* The kit's compatibility mode solves every point of a sweep afresh from the starting points, and
-* from one set at mid-code half the extracted core's points fell back on gmin stepping (2 minutes
-* a run). The codes are therefore swept in sixteen blocks, each from starting points at its own
-* output. The inner nets carry the extracted core's names, which a schematic run ignores.
-.param block=0
-.nodeset v(out)={2*vrefl+(16*block+7.5)*2*(vrefh-vrefl)/256}
-.nodeset v(xdut.xcore.rout)={2*vrefl+(16*block+7.5)*2*(vrefh-vrefl)/256}
-.nodeset v(xdut.xcore.rn1)={vdd-1.08} v(xdut.xcore.xmain_n1)={vdd-1.13}
-.nodeset v(xdut.xcore.xmain_ma)={vdd-1.18} v(xdut.xcore.xrep_ma)={vdd-1.18}
-.nodeset v(xdut.xcore.xrep_vdum)={vdd-1.13} v(xdut.vbn)=0.73 v(xdut.vbp)={vdd-1.13}
-.nodeset v(xdut.xcore.xmain_dp)=0.53 v(xdut.xcore.xmain_dn)=0.53
-.nodeset v(xdut.xcore.xrep_dp)=0.53 v(xdut.xcore.xrep_dn)=0.53
+* The kit's compatibility mode solves every point of a dc sweep afresh from the starting points,
+* and a point whose amplifier nodes start far off falls back on gmin stepping (about 450
+* iterations against 30). The outputs start on the ideal line at the block's middle code, and the
+* amplifier nodes start where the control block last found them. The inner nets carry the
+* extracted core's names, so a schematic run stops at the first of them.
+.param middle=32
+.param start_rn1={vdd-1.08} start_xmain_n1={vdd-1.13} start_xrep_vdum={vdd-1.13}
+.param start_xmain_ma={vdd-1.18} start_xrep_ma={vdd-1.18}
+.param start_xmain_tail={vdd-0.6} start_xrep_tail={vdd-0.6}
+.param start_xmain_dp=0.53 start_xmain_dn=0.53 start_xrep_dp=0.53 start_xrep_dn=0.53
+.param start_vbn=0.73 start_vbp={vdd-1.13}
+.nodeset v(out)={2*vrefl+middle*2*(vrefh-vrefl)/256}
+.nodeset v(xdut.xcore.rout)={2*vrefl+middle*2*(vrefh-vrefl)/256}
+.nodeset v(xdut.xcore.rn1)={start_rn1} v(xdut.xcore.xmain_n1)={start_xmain_n1}
+.nodeset v(xdut.xcore.xrep_vdum)={start_xrep_vdum}
+.nodeset v(xdut.xcore.xmain_ma)={start_xmain_ma} v(xdut.xcore.xrep_ma)={start_xrep_ma}
+.nodeset v(xdut.xcore.xmain_tail)={start_xmain_tail} v(xdut.xcore.xrep_tail)={start_xrep_tail}
+.nodeset v(xdut.xcore.xmain_dp)={start_xmain_dp} v(xdut.xcore.xmain_dn)={start_xmain_dn}
+.nodeset v(xdut.xcore.xrep_dp)={start_xrep_dp} v(xdut.xcore.xrep_dn)={start_xrep_dn}
+.nodeset v(xdut.vbn)={start_vbn} v(xdut.vbp)={start_vbp}
+
+* Bypass skips the model evaluation of a device whose voltages have not moved since the last
+* iteration. It cuts a run by about a quarter and moves the outputs by about 0.1 uV.
+.option bypass=1
 
 .control
 set num_threads=1
 let outputs = vector(256)
 let low = 0
 let high = 0
+let size = 64
 let block = 0
 let first = 0
 let last = 0
 let step = 0
-save out rh rl
+let value = 0
 
-while block < 16
-  alterparam block = $&block
+* amplifier nodes at the first block's middle code, from the fixed starting points
+save xdut.xcore.rn1 xdut.xcore.xmain_n1 xdut.xcore.xrep_vdum xdut.xcore.xmain_ma xdut.xcore.xrep_ma
+save xdut.xcore.xmain_tail xdut.xcore.xrep_tail xdut.xcore.xmain_dp xdut.xcore.xmain_dn
+save xdut.xcore.xrep_dp xdut.xcore.xrep_dn xdut.vbn xdut.vbp
+dc vcode 32 32 1
+
+while block < 256 / size
+  * starting points from the last sweep, extrapolated to this block's middle code
+  foreach node rn1 xmain_n1 xrep_vdum xmain_ma xrep_ma xmain_tail xrep_tail xmain_dp xmain_dn xrep_dp xrep_dn
+    let value = mean(v(xdut.xcore.$node))
+    if block > 0
+      let value = v(xdut.xcore.$node)[last] + (v(xdut.xcore.$node)[last] - v(xdut.xcore.$node)[step]) * (size / 2 + 0.5) / 8
+    end
+    alterparam start_$node = $&value
+  end
+  foreach node vbn vbp
+    let value = mean(v(xdut.$node))
+    alterparam start_$node = $&value
+  end
+  destroy
+  let first = size * block
+  let last = first + size - 1
+  let value = first + size / 2 - 0.5
+  alterparam middle = $&value
   reset
-  let first = 16 * block
-  let last = first + 15
+
+  * after the reset, which drops the saves
+  save out rh rl xdut.xcore.rn1 xdut.xcore.xmain_n1 xdut.xcore.xrep_vdum xdut.xcore.xmain_ma
+  save xdut.xcore.xrep_ma xdut.xcore.xmain_tail xdut.xcore.xrep_tail xdut.xcore.xmain_dp
+  save xdut.xcore.xmain_dn xdut.xcore.xrep_dp xdut.xcore.xrep_dn xdut.vbn xdut.vbp
   dc vcode $&first $&last 1
-  if length(v(out)) <> 16
+  if length(v(out)) <> size
     echo "linearity: block $&block gave $&length(v(out)) points"
     quit 1
   end
   let step = 0
-  while step < 16
+  while step < size
     let const.outputs[first + step] = v(out)[step]
     let step = step + 1
   end
   let const.low = v(rl)[0]
   let const.high = v(rh)[0]
-  destroy
+
+  let last = size - 1
+  let step = size - 9
   let block = block + 1
 end
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -179,6 +181,20 @@ def test_coarse_device_sweep_gives_the_same_figures(tmp_path):
     assert result["mc_min_ma"] == pytest.approx(0.11)
     assert result["mc_sat_high_v"] == pytest.approx(0.28, abs=1e-6)
     assert result["mc_sat_low_v"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_blocks_of_the_template_take_every_device_point_once():
+    with open(dc.TEMPLATE) as handle:
+        text = handle.read()
+    bounds = {name: [float(value) for value in values.split()]
+              for name, values in re.findall(r"^compose (device_\w+) values (.+)$", text, re.MULTILINE)}
+    points = []
+    for block, (first, last) in enumerate(zip(bounds["device_first"], bounds["device_last"])):
+        # each point goes to the block whose fine sweep (0.05 V + 0.12 V a block) is nearest
+        for point in np.arange(first, last + 1e-9, 0.061):
+            assert int(np.argmin(np.abs(point - (0.105 + 0.12 * np.arange(6))))) == block
+            points.append(point)
+    assert points == pytest.approx(list(np.linspace(0.1, 0.71, 11)), abs=1e-12)
 
 
 def test_device_sweep_short_of_the_range_fails(tmp_path):
