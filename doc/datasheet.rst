@@ -278,8 +278,8 @@ named check to fail. Each is a slip that a designer could make.
    * - replica_load_unscaled
      - replica load drawn at the main load's resistance instead of three
        times it, in schematic and layout
-     - gain row (whole DAC)
-   * - replica_miller_side_swapped
+     - core_gain row of the core's configuration
+   * - replica_miller_drawn_82um
      - replica Miller capacitor drawn 82 um square instead of 28 um, in
        schematic and layout, which the model's fit follows only in part
      - model_settling row (model against transistors)

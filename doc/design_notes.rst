@@ -266,9 +266,9 @@ Operating points of the extracted core
    and temperature; every corner then needs gmin stepping at only the
    eleven device points. Linearity steps a code voltage through sixteen
    dc sweeps of 16 codes, each with starting points at its own output, and
-   takes 40 s. Saving device quantities makes every point of a sweep fall
-   back on gmin stepping, so the dc bench reads them on an eleven-point
-   sweep of its own.
+   takes 40 s. The dc bench reads device quantities on an eleven-point
+   sweep of its own, whose fallbacks are the subject of "Device points
+   under the last block's starting points" below.
 
 Noise shares of the extracted core
    The noise bench grouped devices by instance name, which gave the
@@ -458,3 +458,209 @@ Amplifier deck stepped as the ladder steps
    step deck adds about 14 s a corner. The bench took 3.6 minutes at
    ss_lv_hot_rhigh with one other run beside it, and 4.4 to 5.6 minutes
    with six runs at once on a loaded machine.
+
+Bench run times
+---------------
+
+CI took 56 to 70 minutes on 8 cores and 317 core-minutes of user plus
+system time, against 30 minutes and 200 core-minutes. The entries below
+made the benches cheaper without dropping a corner, sample, code or row.
+Each compares the bench's figures at tt and ss_cold before the change
+(``signoff sim`` of commit 9916209) and after it, extracted core with
+the ladder, switches and bias from their schematics. The bounds for "the
+same figures" are 0.005 LSB for INL and DNL, 0.5 dB for gain, 2 ns for
+settling, 0.01 LSB for codes and ramp, 1 point for settle_error_pct and
+0.5 dB for SFDR. The run costs are user plus system seconds of one run
+from GNU time. The runs before the change shared the machine with up to
+twenty others, so their costs read high, and the costs that CI measures
+are in the README's profile table.
+
+Settle deck stepped 0.2 ns over 4 us
+   The settle deck's 0.2 ns print step also capped the time step over
+   the whole run, about 20,000 steps, nearly all on flat waveforms. Its
+   first 2 us only held the code-0 operating point, and the output did
+   not move by one bit before the edge. The steps now come at 0.5 us and
+   1.5 us, the run ends at 2.5 us and the two 1 us windows are as before.
+   The cap is 2 ns, and the 90 % point of the slew is interpolated
+   between points, as the band exit already was. With the default
+   truncation tolerance (trtol = 7) the settling times held within
+   0.25 ns, but M6's least current in the fall at ss_cold came out 0.5 %
+   low, so the deck sets trtol = 1, which keeps the steps fine while the
+   output slews. Caps of 1, 2 and 5 ns moved fall_ns at tt by +0.07,
+   +0.24 and +1.31 ns. The deck now takes about 1,400 steps, and a run
+   costs 15 to 28 s against 131 s.
+
+   ===============  =========  ========  ==============  =============
+   figure           tt before  tt after  ss_cold before  ss_cold after
+   ===============  =========  ========  ==============  =============
+   rise_ns          86.27      86.25     98.72           98.78
+   fall_ns          129.48     129.70    108.39          108.50
+   rise_slew_ns     47.96      47.85     56.68           56.57
+   fall_slew_ns     55.96      55.93     66.43           66.40
+   step_v           1.21515    1.21515   1.21467         1.21467
+   m6_fall_min_ma   0.26229    0.26234   0.32608         0.32555
+   ===============  =========  ========  ==============  =============
+
+Model bench repeated two fine transients
+   Most of the model bench's time went on two transistor transients, its
+   own run of the settle deck and the amplifier step deck (core alone,
+   0.2 ns steps over 1.2 us). Both now step as the settle deck does, the
+   amplifier deck with 1 ns steps at most and its settling times and
+   20 % to 80 % slew rates interpolated between points. The model's own
+   settle deck has the same stimulus and tran line as the transistor
+   deck, so the two are measured alike. The fit of the ladder's two
+   source sections works out each plane of its grid in one array
+   operation (0.5 s instead of 1.5 s, the same grid point). Gate
+   charges, source sections and ladder weights did not change at tt or
+   ss_cold and the slew rates moved by less than 0.02 %. A run costs 49
+   to 69 s against 205 s.
+
+   ================  =========  ========  ==============  =============
+   figure            tt before  tt after  ss_cold before  ss_cold after
+   ================  =========  ========  ==============  =============
+   settle_error_pct  5.54       5.78      0.96            0.92
+   sfdr_dbc          61.33      61.33     61.42           61.42
+   model_rise_ns     90.92      90.73     99.54           99.65
+   model_fall_ns     122.31     122.20    107.35          107.50
+   ================  =========  ========  ==============  =============
+
+Miller fault reran every model run
+   The replica's Miller capacitor drawn 82 um square is caught by
+   model_settling, which reruns the model bench at all seven corners, so
+   a cheaper catch at tt alone on a fitted parameter was looked for. At
+   tt the fault moves the fitted fall slew rate from 27.9 to 9.4 V/us and
+   settle_error_pct from 5.8 % to 29.0 %, but no bound with a physical
+   reason lies between on the slew rate: the budget's internal slew of
+   28 V/us already fails the healthy design (27.9 V/us at tt, 22.4 V/us at
+   ss_cold), and the 250 ns settling row allows 4.9 V/us. The fitted gate
+   charges go to the edge of their grid (1.05 pF) under the fault, but a
+   bound there would judge the fit and not the circuit. In the model
+   bench's amplifier deck M6 cuts off on the falling step (2.4e-12 mA
+   against 0.132 mA or more at every corner), which the whole-DAC row
+   review_m6_fall_current already judges. The fault therefore stays on
+   the model's own row, whose seven reruns now cost about a minute each.
+
+Whole-circuit transients paid for every clock edge
+   The codes bench took about a minute a corner and the ramp 15 to 21
+   minutes, nearly all of it in time steps. The 8 MHz clock and the reset
+   were analog sources read through an adc_bridge, so each of the four
+   clock edges in a slot cut the step, and the 5 ns cap alone asked for
+   100 steps a slot. ngspice also drops trtol from 7 to 1 in any circuit
+   with XSPICE devices, which shortens every step of the transistors. The
+   clock and reset are now made in dac_logic.sv and never leave Icarus,
+   so the analog solver sees only the code edges. An unloaded PWL source
+   puts a breakpoint on each sample (2.5 ns before a slot's edge) and on
+   each edge, and the cap is 25 ns (at 50 ns a sample moved by up to
+   10 uV, at 100 ns by up to 35 uV). ``set xtrtol=7`` gives the
+   transistors the default truncation tolerance, since the XSPICE
+   devices here only drive piecewise-linear bridge outputs with
+   breakpoints at their corners. KLU takes the same steps as the default
+   solver and factors in about a third of its time. At tt the codes deck
+   needs 9,823 Newton iterations instead of 21,725, a codes run costs 27
+   to 35 s against 57 to 72 s, and the ramp about 295 s against 987 s.
+   Every slot reads the same code as before and its sample moves by at
+   most 1 uV. Near the edges the waveform is not the old one: with
+   trtol = 7 full-scale slews differ by up to 2 LSB (a few tenths of a
+   nanosecond) and the time to 0.5 LSB by up to 4.8 ns, which neither
+   bench measures. The settle bench, which does, runs with its own
+   trtol.
+
+   ==============  ==========  =========  ==========================
+   bench           before      after      code at every slot
+   ==============  ==========  =========  ==========================
+   codes tt        0.02378     0.02378    the same, 16 slots
+   codes ss_cold   0.02386     0.02378    the same, 16 slots
+   ramp tt         0.02497     0.02514    the same, 256 slots
+   ==============  ==========  =========  ==========================
+
+   The figures are worst_lsb, the largest distance of a sample from the
+   endpoint line in LSB. The ramp runs at tt alone.
+
+Code readback lost its changes in d_cosim
+   With the clock inside Icarus, d changed one flop delay (0.1 ns) after
+   the clock edge and the readback code on the edge itself. When a change
+   falls inside a long analog step, d_cosim shortens that step to a third
+   of its 1 ns delay past the change, and a second change inside that
+   third overwrote the first before it was posted. The code lines kept
+   stale values (the deck read 0 in the slots of 127, 128, 127, 63 and
+   64). The code now leaves Icarus 1 ns after the clock edge, clear of d.
+
+Linearity fell back on gmin stepping at ss_cold
+   Under signoff's start-up file every point of a dc sweep is solved from
+   the starting points, never from the point before it, and raising itl2
+   changes nothing. A point whose starting points are close converges in
+   about 30 iterations, one that misses falls back on gmin stepping and
+   takes about 450. The bench's starting points were fixed numbers that
+   suit tt, so at ss_cold, where rn1 sits 140 mV lower, most codes above
+   80 fell back and a run cost 182 s. The control block now solves code
+   32 first, reads the amplifier and bias nodes back and gives them to
+   the next sweep as starting points through alterparam. Each later block
+   starts from the last eight codes of the block before, extrapolated to
+   its own middle code, and the outputs start on the ideal line. With
+   starting points that follow the corner and the sample, four blocks of
+   64 codes solve every code directly at every corner and sample tried,
+   so the deck resets four times instead of sixteen. The deck also sets
+   bypass, which skips devices whose voltages have not moved and cuts a
+   run by about a quarter. A reset drops the save list, so the saves are
+   repeated after each one (before, every node of the extracted core was
+   saved after the first reset, about 3 s a run).
+
+   About 30 iterations a code is the floor. With exact starting points on
+   every one of 177 named nodes a code took 8, with the amplifier and
+   bias nodes alone 30, but the switch logic of each bit that changes
+   inside a block cannot have one right for every code. Starting points
+   on the switch logic set from the block's middle code made a tt run
+   52 s against 34 s, and those of the two top bits alone 55 s. KLU lost
+   convergence (406 gmin fallbacks and outputs 0.6 V off at tt), so the
+   deck keeps the default solver. A run costs 27 s at ff_hot and 28 to
+   37 s at tt, ss_cold and ss_lv_cold_rlow, against 46 s at tt and 182 s
+   at ss_cold before, so the aim of 30 s a run is missed by up to 7 s at
+   tt and ss_cold.
+
+   Each code is still a full operating point. Against a run at
+   reltol = 1e-6 (tt, sample 5) the old deck's outputs sat within 10 uV
+   and the new deck's sit within 42 uV (7 uV rms), because Newton meets
+   the 1e-4 test one step earlier from starting points this close. With
+   reltol = 1e-5 in the deck every code came within 4 uV, at 20 % more
+   time. Over samples 1 to 6 at tt and ss_cold the figures moved by at
+   most 0.0034 LSB, inside the 0.005 LSB bound, and no code moved by more
+   than 44 uV.
+
+   ==========  ===============  ===============  ==============
+   corner      sample           inl_lsb          dnl_lsb
+   ==========  ===============  ===============  ==============
+   tt          1                0.0416 / 0.0413  0.0524 / 0.0506
+   tt          3                0.0560 / 0.0569  0.0523 / 0.0494
+   tt          5                0.0585 / 0.0617  0.0537 / 0.0524
+   ss_cold     1                0.0395 / 0.0388  0.0460 / 0.0460
+   ss_cold     3                0.0574 / 0.0567  0.0547 / 0.0513
+   ss_cold     5                0.0548 / 0.0552  0.0572 / 0.0539
+   ==========  ===============  ===============  ==============
+
+   Each cell is before / after. The other samples moved less.
+
+Device points under the last block's starting points
+   The dc bench read its device quantities on an eleven-point sweep that
+   ran after the six fine blocks, under the last block's starting points
+   (output at 1.3 V). Seven of its eleven points fell back on gmin
+   stepping, about 3,000 of the run's 4,000 iterations. Saving device
+   quantities was not the cause, as the entry on operating points above
+   first read it. Each coarse point is now solved inside the fine block
+   whose output is nearest, from that block's starting points, and
+   appended to the device table. The fine sweep keeps its six blocks,
+   because three blocks of 24 points moved gain_db at tt from 98.85 to
+   98.19 dB. No point falls back, and a run costs 9 to 10 s against 13 s.
+   Over the nominal run and samples 1 to 4 at tt and ss_cold gain_db
+   moved by at most 0.002 dB (98.847 to 98.849 dB at tt, 73.763 dB at
+   ss_cold either way) and the device currents by at most 0.07 %.
+
+Gain figure and the solver's tolerance
+   The gain row's figure is the span of the output over the span of the
+   amplifier's input difference. At tt about 14 uV of difference carries
+   1.22 V of output, while reltol = 1e-4 lets a node near 0.4 V stop
+   within about 40 uV of its solution. The figure therefore depends on how
+   each point is started: three blocks instead of six moved it by 0.65 dB
+   at tt and 0.26 dB at ss_cold. The locked row's bound of 60 dB sits far
+   below that, but a tighter reltol for the dc bench would make the
+   figures above 90 dB a measurement of the circuit alone. That change is
+   not made here.

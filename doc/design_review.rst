@@ -61,8 +61,9 @@ configuration (ff_lv_hot_rlow is ff, 1.62 V, 85 C with res and cap low).
      - The 256-code ramp at 2 MS/s with 50 MHz logic has 12,800 clock
        edges, 15 to 40 minutes of simulation.
      - medium
-     - The logic runs in Icarus through d_cosim at 8 MHz in the whole-circuit
-       transients, four clocks a code slot.
+     - The logic, its 8 MHz clock and its reset run in Icarus through
+       d_cosim in the whole-circuit transients, four clocks a code slot, so
+       the analog solver steps finely only at the code edges.
      - codes and ramp benches print their wall time (``wall_s``).
    * - 5
      - Res low at -40 C: the replica load is 0.831 of nominal, and the plan
