@@ -654,6 +654,23 @@ Device points under the last block's starting points
    moved by at most 0.002 dB (98.847 to 98.849 dB at tt, 73.763 dB at
    ss_cold either way) and the device currents by at most 0.07 %.
 
+Starting points of the dc bench at the crossings
+   In the CI run of fb04228 every dc run at ff_hv_cold_rlow fell back on
+   gmin stepping at 7 to 12 points and cost up to 16 s. The command's
+   estimates of V_SG and the diode voltages had been fitted to tt,
+   ss_cold and ff_hot alone, which cannot tell process from temperature,
+   and gave 1.125 V at ff and -40 C where the extracted core sits at
+   1.220 V (and 1.139 V at ss and 85 C against 1.054 V). Operating points
+   at mid-range at all seven corners show that temperature moves V_SG by
+   -1.53 mV/K and process by only 13 mV a step at the bench's fixed bias
+   current, and the estimates now use those moves. No dc run falls back
+   at any of the seven corners tried. The figures at tt and ss_cold did
+   not move (gain_db 98.849 and 73.763 dB). At ff_hot gain_db moved from
+   73.23 to 73.73 dB, which is more than the 0.5 dB bound, so it is a
+   change of the measurement: the same deck at reltol = 1e-6 gives
+   73.86 dB from either set of starting points, and the new starting
+   points leave the figure 0.13 dB under that instead of 0.63 dB.
+
 Gain figure and the solver's tolerance
    The gain row's figure is the span of the output over the span of the
    amplifier's input difference. At tt about 14 uV of difference carries

@@ -215,9 +215,12 @@ def test_short_sweep_fails(tmp_path):
 def test_starting_points_move_with_process_and_temperature():
     typical = dc.starting_points("tt", 27.0)
     assert typical == pytest.approx({"vsg": 1.128, "vbn": 0.732, "vdp": 0.527})
-    # ss at -40 C and ff at 85 C, against operating points of 1.245 V and 1.026 V of V_SG
-    assert dc.starting_points("ss", -40.0)["vsg"] == pytest.approx(1.245, abs=0.01)
-    assert dc.starting_points("ff", 85.0)["vsg"] == pytest.approx(1.026, abs=0.01)
+    # operating points of V_SG on the extracted core: 1.244 V (ss, -40 C), 1.027 V (ff, 85 C),
+    # 1.220 V (ff, -40 C) and 1.054 V (ss, 85 C)
+    assert dc.starting_points("ss", -40.0)["vsg"] == pytest.approx(1.244, abs=0.01)
+    assert dc.starting_points("ff", 85.0)["vsg"] == pytest.approx(1.027, abs=0.01)
+    assert dc.starting_points("ff", -40.0)["vsg"] == pytest.approx(1.220, abs=0.01)
+    assert dc.starting_points("ss", 85.0)["vsg"] == pytest.approx(1.054, abs=0.01)
     assert dc.starting_points("ss", -40.0)["vdp"] > typical["vdp"] > dc.starting_points("ff", 85.0)["vdp"]
 
 
@@ -231,7 +234,7 @@ def test_corner_parameters_need_the_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
     line = dc.corner_parameters()
     assert line.startswith(".param vsg=")
-    assert float(line.split()[1].split("=")[1]) == pytest.approx(1.0187, abs=1e-4)
+    assert float(line.split()[1].split("=")[1]) == pytest.approx(1.0263, abs=1e-4)
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(SystemExit):
         dc.corner_parameters()

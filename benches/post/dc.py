@@ -134,13 +134,14 @@ def figures(path, device_path):
 
 
 # Starting-point estimates at tt and 27 C, and their moves with process and temperature (per K),
-# from operating points of the schematic at tt, ss_cold and ff_hot
+# from operating points of the extracted core at mid-range at the seven corners. Temperature
+# moves V_SG about ten times as much as process does at the bench's fixed bias current.
 PMOS_VSG = 1.128
 BIAS_DIODE = 0.732
 LOAD_DIODE = 0.527
 PROCESS_STEP = {"ss": 1, "tt": 0, "ff": -1, "sf": 0, "fs": 0}
-PROCESS_MOVE = {"vsg": 0.06, "vbn": 0.02, "vdp": 0.015}
-TEMPERATURE_MOVE = {"vsg": -0.00085, "vbn": -0.0003, "vdp": -0.0005}
+PROCESS_MOVE = {"vsg": 0.013, "vbn": 0.019, "vdp": 0.018}
+TEMPERATURE_MOVE = {"vsg": -0.00153, "vbn": -0.00045, "vdp": -0.00048}
 
 
 def starting_points(process, temperature):
