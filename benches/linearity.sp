@@ -62,6 +62,11 @@ cload out 0 10p
 * iteration. It cuts a run by about a quarter and moves the outputs by about 0.1 uV.
 .option bypass=1
 
+* From starting points this close, Newton meets the sign-off's reltol of 1e-4 one step early, and
+* a code's output can stop 40 uV (0.009 LSB) short. At 1e-5 every code lies within 4 uV of a
+* solution at 1e-6.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 let outputs = vector(256)

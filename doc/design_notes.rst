@@ -617,27 +617,31 @@ Linearity fell back on gmin stepping at ss_cold
    at ss_cold before, so the aim of 30 s a run is missed by up to 7 s at
    tt and ss_cold.
 
-   Each code is still a full operating point. Against a run at
-   reltol = 1e-6 (tt, sample 5) the old deck's outputs sat within 10 uV
-   and the new deck's sit within 42 uV (7 uV rms), because Newton meets
-   the 1e-4 test one step earlier from starting points this close. With
-   reltol = 1e-5 in the deck every code came within 4 uV, at 20 % more
-   time. Over samples 1 to 6 at tt and ss_cold the figures moved by at
-   most 0.0034 LSB, inside the 0.005 LSB bound, and no code moved by more
-   than 44 uV.
+   Each code is still a full operating point. From starting points this
+   close, Newton meets the sign-off's reltol of 1e-4 one step early, and
+   a code's output stopped up to 42 uV (0.009 LSB) from a solution at
+   reltol = 1e-6, against about 10 uV for the old deck. At ff_hot,
+   sample 13, that moved INL by 0.0075 LSB in the CI run of 3af0e9a. The
+   deck now sets reltol = 1e-5, which puts every code within 4 uV of the
+   1e-6 solution and costs no more time (35.5 s against 37.5 s at tt,
+   sample 5, four runs at once). Over samples 1 to 6 at tt and ss_cold
+   INL moved by at most 0.0015 LSB and DNL by at most 0.0048 LSB. At
+   ff_hot, sample 3, INL moved by 0.0095 LSB, but the old deck was the one
+   off there: the deck at reltol = 1e-6 agrees with the new figure.
 
-   ==========  ===============  ===============  ==============
-   corner      sample           inl_lsb          dnl_lsb
-   ==========  ===============  ===============  ==============
-   tt          1                0.0416 / 0.0413  0.0524 / 0.0506
-   tt          3                0.0560 / 0.0569  0.0523 / 0.0494
-   tt          5                0.0585 / 0.0617  0.0537 / 0.0524
-   ss_cold     1                0.0395 / 0.0388  0.0460 / 0.0460
-   ss_cold     3                0.0574 / 0.0567  0.0547 / 0.0513
-   ss_cold     5                0.0548 / 0.0552  0.0572 / 0.0539
-   ==========  ===============  ===============  ==============
+   ================  ===============  ===============  ===============
+   corner, sample    inl_lsb          dnl_lsb          at 1e-6
+   ================  ===============  ===============  ===============
+   tt, 3             0.0560 / 0.0561  0.0523 / 0.0475  0.0560 / 0.0475
+   tt, 5             0.0585 / 0.0585  0.0537 / 0.0503
+   ss_cold, 3        0.0574 / 0.0559  0.0547 / 0.0513
+   ss_cold, 5        0.0548 / 0.0539  0.0572 / 0.0539
+   ff_hot, 3         0.0356 / 0.0451  0.0488 / 0.0490  0.0452 / 0.0489
+   ff_hot, 13        0.0957 / 0.0942  0.1279 / 0.1282  0.0943 / 0.1280
+   ================  ===============  ===============  ===============
 
-   Each cell is before / after. The other samples moved less.
+   Each cell is before / after, and the last column holds INL / DNL of
+   the new deck at reltol = 1e-6. The other samples moved less.
 
 Device points under the last block's starting points
    The dc bench read its device quantities on an eleven-point sweep that
