@@ -558,6 +558,9 @@ Whole-circuit transients paid for every clock edge
    solver and factors in about a third of its time. At tt the codes deck
    needs 9,823 Newton iterations instead of 21,725, a codes run costs 27
    to 35 s against 57 to 72 s, and the ramp about 295 s against 987 s.
+   Beside every other bench in CI the ramp took 292 s (fb04228), 324 s
+   (3af0e9a) and 543 s (3825796) with the same deck, so the aim of
+   5 minutes holds only on a quiet machine.
    Every slot reads the same code as before and its sample moves by at
    most 1 uV. Near the edges the waveform is not the old one: with
    trtol = 7 full-scale slews differ by up to 2 LSB (a few tenths of a
@@ -615,7 +618,8 @@ Linearity fell back on gmin stepping at ss_cold
    deck keeps the default solver. A run costs 27 s at ff_hot and 28 to
    37 s at tt, ss_cold and ss_lv_cold_rlow, against 46 s at tt and 182 s
    at ss_cold before, so the aim of 30 s a run is missed by up to 7 s at
-   tt and ss_cold.
+   tt and ss_cold. In the CI run of 3825796, eight runs at once, a run
+   took 28 to 36 s at ff_hot, 36 to 41 s at ss_cold and 34 to 49 s at tt.
 
    Each code is still a full operating point. From starting points this
    close, Newton meets the sign-off's reltol of 1e-4 one step early, and
@@ -653,7 +657,9 @@ Device points under the last block's starting points
    whose output is nearest, from that block's starting points, and
    appended to the device table. The fine sweep keeps its six blocks,
    because three blocks of 24 points moved gain_db at tt from 98.85 to
-   98.19 dB. No point falls back, and a run costs 9 to 10 s against 13 s.
+   98.19 dB. No point falls back, and a run costs 9 to 10 s against 13 s
+   alone. In the CI run of 3825796 a dc run took 6 to 24 s (median
+   9.1 s), and 74 of the 217 runs went over the aim of 10 s.
    Over the nominal run and samples 1 to 4 at tt and ss_cold gain_db
    moved by at most 0.002 dB (98.847 to 98.849 dB at tt, 73.763 dB at
    ss_cold either way) and the device currents by at most 0.07 %.

@@ -29,7 +29,7 @@ into the main output, so the main amplifier supplies only the error current.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 6ba68f0 on 2026-12-25,
+Figures from `.ci/run` on a clean clone of commit 3825796 on 2026-12-25,
 which runs the whole `signoff run` of both configurations. The output core
 is extracted from its layout (capacitance only), and the ladder, switches
 and bias are simulated from their schematics. signoff labels these rows
@@ -54,14 +54,14 @@ same figures in its generated table.
 | range_low | at most 0.2 V | 0.101 V | ss_cold | met, core extracted |
 | range_high | at least 1.42 V | 1.520 V | ss_cold | met, core extracted |
 | noise (mid-code, 100 kHz, 85 C) | at most 60 nV/rtHz | 50.38 nV/rtHz | ss_cold | met, core extracted |
-| settle_rise | at most 250 ns | 138.9 ns | ff_lv_hot_rlow | met, core extracted |
-| settle_fall | at most 250 ns | 150.5 ns | ff_lv_hot_rlow | met, core extracted |
+| settle_rise | at most 250 ns | 139.2 ns | ff_lv_hot_rlow | met, core extracted |
+| settle_fall | at most 250 ns | 150.6 ns | ff_lv_hot_rlow | met, core extracted |
 | phase_margin | at least 55 deg | 58.63 deg | ff_hv_cold_rlow | met, core extracted |
 | replica_phase_margin | at least 55 deg | 58.48 deg | ff_hv_cold_rlow | met, core extracted |
 | supply_current | at most 4 mA | 3.80 mA | tt | met, core extracted |
 | function (code sequence, 2 MS/s) | at most 0.5 LSB | 0.053 LSB | ff_lv_hot_rlow | met, core extracted, routed logic |
 | function_ramp (256 codes, 2 MS/s) | at most 0.5 LSB | 0.025 LSB | tt | met, core extracted, routed logic |
-| model_settling (model against transistors) | at most 15 % | 5.71 % | ff_lv_hot_rlow | met, model against the extracted core |
+| model_settling (model against transistors) | at most 15 % | 6.23 % | ff_lv_hot_rlow | met, model against the extracted core |
 | logic_bench (testbench failures) | at most 0 | 0 | | met, RTL |
 | logic_bench_checks | at least 256 | 645 | | met, RTL |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | met, RTL |
@@ -72,11 +72,11 @@ same figures in its generated table.
 | logic_hold_fast | at least 0 ns | 0.090 ns | ff_n40C_1v95 | met, flow |
 | gain_stretch (stretch) | at least 74 dB | 68.48 dB | ss_cold, sample 2 | missed after three attempts, core extracted |
 | sfdr (stretch, 101.6 kHz sine at 2 MS/s) | at least 50 dBc | 60.89 dBc | ff_hot | met, model |
-| core_gain (core.toml, no mismatch) | at least 60 dB | 73.23 dB | ff_hot | met, core extracted |
+| core_gain (core.toml, no mismatch) | at least 60 dB | 73.73 dB | ff_hot | met, core extracted |
 
 The drawn core has its own configuration, `signoff run signoff/core.toml`
 of the same CI run: drc, lvs and pex pass, the locked row core_gain is
-73.23 dB at worst (ff_hot, extracted core, no mismatch), and the core
+73.73 dB at worst (ff_hot, extracted core, no mismatch), and the core
 measures 196 um x 225 um. Its faults check plants two: a replica
 feedback unit drawn short in the layout alone, which LVS catches, and a
 replica load drawn at the main load's resistance instead of three times it,
@@ -105,10 +105,9 @@ switches alone, on their schematics):
 | review_replica_offset (replica's offset less the main's) | at most 1 mV | 0.77 mV | ff_hot |
 | review_amp_gain (amp_main's a_m in the circuit) | at least 48 dB | 39.30 dB | ff_lv_hot_rlow, code 255: missed, in signoff/pending |
 
-In the same run CI took 4227 s (70 minutes) of wall time on 8 cores, over
-the 30-minute aim. The sign-off's spec check took 3116 s, of which the
-256-code ramp took 1249 s and started only 31 minutes in. The codes
-transient took 89 to 114 s a corner, and the faults check took 1005 s.
+In the same run CI took 1433 s (24 minutes) of wall time on 8 cores and
+7535 s of user plus system time, within the 30 minutes and 200
+core-minutes that it is given (see "CI run time" below).
 The curves below come from the typical-corner folders of that run, drawn
 by `make plots`, and the layout plot from `make layout-plot`:
 
@@ -170,3 +169,44 @@ listed in signoff/pending with its reason.
 | `make model-records` | the model's long spectrum and its INL over mismatch, outside CI, recorded in doc/model_records.rst |
 | `make plots`, `make datasheet COMMIT=...` | the datasheet's curves and its results table from the last sign-off run |
 | `signoff sim signoff/rdac8.toml BENCH --corner tt` | one bench at one corner while designing |
+
+## CI run time
+
+CI is given 30 minutes of wall time on 8 cores and 200 core-minutes
+(12,000 s) of user plus system time in all, so that it also lands from a
+machine with 2 cores. `.ci/run` runs the test command under GNU time and
+ends its log with both. `make profile`, the last step of `make test`,
+prints each bench's and fault's run count, core-seconds and slowest run
+from the run folders of the finished sign-off. A run's core-seconds are
+the span from the command line that signoff writes when it starts the run
+to the run's newest file. Under a full machine that span is longer than
+the run's own processor time, so the folders add up to more than GNU
+time reports.
+
+The table sets the clean-clone run of a5de409 (3364 s of wall time, and
+3571 s and 19,013 s of user plus system time in a second run) against the
+clean-clone run of 3825796 on 2026-12-25 (1433 s of wall time and 7535 s
+of user plus system time). Both ran on 8 cores. "A run" is the range over
+the runs, and the aim is the most that a run may cost.
+
+| bench or fault | runs | core-s, a5de409 | a run, a5de409 | core-s, 3825796 | a run, 3825796 | aim a run |
+|---|---|---|---|---|---|---|
+| linearity | 90 | 8424 | 46 s tt, 182 s ss_cold, 47 s ff_hot | 3321 | 34 to 49 s tt, 36 to 41 s ss_cold, 28 to 36 s ff_hot | 30 s, missed |
+| dc | 217 | 2825 | 13 s | 2206 | 6 to 24 s, median 9.1 s | 10 s, missed in 74 runs |
+| model | 7 | 1436 | 205 s | 590 | 75 to 117 s | 120 s |
+| ramp | 1 | 900 | 900 s | 543 | 543 s | 300 s, missed |
+| codes | 7 | about 460 | 57 to 72 s | 375 | 37 to 63 s | 60 s, missed at one corner |
+| settle | 7 | 916 | 131 s | 152 | 15 to 26 s | 60 s |
+| faults | 99, now 19 | 2654 | 91 dc runs for the replica load, 8 model runs for the Miller capacitor | 582 | 7 model runs and 2 set-up steps for the Miller capacitor (554 s), patch, build and 3 dc runs in core.toml for the replica load (24 s), the logic and layout faults (4 s) | |
+| stb, noise, iq, ladder_dc | 22 | | | 286 | up to 38 s (ladder_dc, ff_hv_cold_rlow) | |
+| logic_flow and the core configuration's benches and faults | | about 450 with the tests | | 189 | | |
+| all run folders | | about 18,000 | | 8215 | | |
+
+The same decks, but for the linearity bench's tighter tolerance, ran in
+1123 s of wall time and 6734 s of user plus system time on a clean clone
+of 3af0e9a the same day, with the ramp at 324 s, dc at 6 to 11 s and
+linearity at 24 to 43 s a run. Per-run costs on this machine thus vary
+by a third or more from one run to the next, and the ramp, which runs
+beside every other bench, varies the most (292 s to 543 s over three
+runs of the same deck). The design notes give each bench's change and its
+figures before and after.
