@@ -51,7 +51,7 @@ vmarks marks 0 pwl(0 0 935n 0 937.5n 1 1435n 0) r=935n
 set num_threads=1
 * ngspice drops trtol from 7 to 1 in any circuit with A devices. Here they only drive
 * piecewise-linear bridge outputs with breakpoints at the corners, so the transistors keep
-* the default of the other transients.
+* ngspice's default of 7.
 set xtrtol=7
 let wall_start = `date +%s`
 save v(out) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)

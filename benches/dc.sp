@@ -19,11 +19,11 @@ xcore vin out fbm fbm fbr fbr vbp vbn vdd 0 core
 rload out mid 1k
 cload out 0 10p
 
-* Starting points for the amplifier nodes. The kit's compatibility mode solves every point of a
-* sweep afresh from them, and a point far from them falls back on gmin stepping (about 450
-* iterations against 13). The sweep therefore runs in six blocks of 12 points, each from starting
-* points at its own output, and the command gives the corner's estimates of the PMOS V_SG, the
-* bias diode and the first-stage diodes (vsg, vbn, vdp).
+* Starting points for the amplifier nodes. ngspice solves every point of these sweeps afresh from
+* them, and a point far from them falls back on gmin stepping (about 450 iterations against 13).
+* The sweep therefore runs in six blocks of 12 points, each from starting points at its own
+* output, and the command gives the corner's estimates of the PMOS V_SG, the bias diode and the
+* first-stage diodes (vsg, vbn, vdp).
 .param block=0
 .nodeset v(out)={2*(0.105+0.12*block)} v(xcore.rout)={2*(0.105+0.12*block)}
 .nodeset v(xcore.rn1)={vdd-vsg+0.045} v(xcore.xmain.n1)={vdd-vsg}

@@ -37,9 +37,9 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefh vrefl ibias out vdd 0 rdac8
 rload out mid 1k
 cload out 0 10p
 
-* The kit's compatibility mode solves every point of a dc sweep afresh from the starting points,
-* and a point whose amplifier nodes start far off falls back on gmin stepping (about 450
-* iterations against 30). The outputs start on the ideal line at the block's middle code, and the
+* ngspice solves every point of this dc sweep afresh from the starting points, not from the point
+* before it, and a point whose amplifier nodes start far off falls back on gmin stepping (about
+* 450 iterations against 30). The outputs start on the ideal line at the block's middle code, and the
 * amplifier nodes start where the control block last found them. The inner nets carry the
 * extracted core's names, so a schematic run stops at the first of them.
 .param middle=32

@@ -589,9 +589,10 @@ Code readback lost its changes in d_cosim
    64). The code now leaves Icarus 1 ns after the clock edge, clear of d.
 
 Linearity fell back on gmin stepping at ss_cold
-   Under signoff's start-up file every point of a dc sweep is solved from
-   the starting points, never from the point before it, and raising itl2
-   changes nothing. A point whose starting points are close converges in
+   Every point of the linearity sweep is solved from the starting points,
+   never from the point before it. Raising itl2 changes nothing, and
+   without signoff's start-up file a run took as long (38 s against 34 s
+   at tt, sample 5), so the compatibility mode is not the cause. A point whose starting points are close converges in
    about 30 iterations, one that misses falls back on gmin stepping and
    takes about 450. The bench's starting points were fixed numbers that
    suit tt, so at ss_cold, where rn1 sits 140 mV lower, most codes above
