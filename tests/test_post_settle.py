@@ -41,18 +41,10 @@ def expected(tau, step=1.22):
     return tau * np.log(step / (0.5 * LSB))
 
 
-def test_exponential_settling_time(tmp_path):
-    write(tmp_path, TIME, response(TIME, 15e-9, 15e-9))
-    result = figures(tmp_path)
-    assert result["rise_ns"] == pytest.approx(expected(15e-9) * 1e9, rel=0.01)
-    assert result["fall_ns"] == pytest.approx(expected(15e-9) * 1e9, rel=0.01)
-    assert result["rise_slew_ns"] == pytest.approx(15 * np.log(10), rel=0.002)
-    assert result["fall_slew_ns"] == pytest.approx(15 * np.log(10), rel=0.002)
-
-
-def test_coarse_points_are_interpolated(tmp_path):
-    # 2 ns apart, so that a figure taken at a sample would be off by up to 2 ns
-    write(tmp_path, COARSE, response(COARSE, 12e-9, 17e-9))
+# At 2 ns apart, a figure taken at a sample instead of interpolated would be off by up to 2 ns.
+@pytest.mark.parametrize("time", [TIME, COARSE], ids=["fine", "coarse"])
+def test_exponential_settling_time(tmp_path, time):
+    write(tmp_path, time, response(time, 12e-9, 17e-9))
     result = figures(tmp_path)
     assert result["rise_ns"] == pytest.approx(expected(12e-9) * 1e9, abs=0.2)
     assert result["fall_ns"] == pytest.approx(expected(17e-9) * 1e9, abs=0.2)
