@@ -1,5 +1,5 @@
 * rdac8 main amplifier: two-stage Miller, three units of every device
-.subckt amp_main inp inn out vbp vbn vdd vss
+.subckt amp_main inp inn out n1 vbp vbn vdd vss
 
 * tail, 67 uA a unit; pfet_01v8 L=1 for its output resistance, gm/ID 12 so V_SD(sat) stays near 0.15 V at ss_cold
 xmt_0 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
