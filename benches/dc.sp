@@ -1,9 +1,13 @@
-* rdac8 dc: core in gain of two, input swept through the ladder's source resistance
-* Template of the dc command bench, which writes its own includes and the device lines.
+* rdac8 dc: trim search as at test, then the core in gain of two at the corner
+* Template of the dc command bench, which writes its own includes, settings and device lines.
 .include $ROOT/analog/core.sp
 
-vdd vdd 0 {vdd}
-vmid mid 0 {vdd/2}
+* The search runs at 27 C and 1.8 V through the tester's 2 Ohm of supply resistance; the sweeps
+* run at the corner, where 1 mOhm stands for the bench's own supply.
+.param vsupply={vdd} rsupply=1m
+vsup sup 0 {vsupply}
+rsup sup vdd {rsupply}
+vmid mid 0 {vsupply/2}
 
 * 20 uA bench current into the bias diode
 ib 0 ibias 20u
@@ -13,7 +17,25 @@ xbias ibias vbp vbn vdd 0 bias
 vsrc src 0 0.4
 rsrc src vin 12k
 
-xcore vin out fbm fbm fbr fbr vbp vbn vdd 0 core
+* trim code and test gate (1 n1, 2 vdum) through 1 kOhm, the meter's 10 MOhm on atest
+.param trim=15 select=0
+vt0 t0 0 {vsupply*(floor(trim/1)-2*floor(trim/2))}
+vt1 t1 0 {vsupply*(floor(trim/2)-2*floor(trim/4))}
+vt2 t2 0 {vsupply*(floor(trim/4)-2*floor(trim/8))}
+vt3 t3 0 {vsupply*(floor(trim/8)-2*floor(trim/16))}
+vt4 t4 0 {vsupply*(floor(trim/16)-2*floor(trim/32))}
+vat1 a1 0 {select == 1 ? vsupply : 0}
+vat2 a2 0 {select == 2 ? vsupply : 0}
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
+rt3 t3 trim3 1k
+rt4 t4 trim4 1k
+rat1 a1 at_n1 1k
+rat2 a2 at_dum 1k
+rmeter atest 0 10meg
+
+xcore vin out fbm fbm fbr fbr vbp vbn trim0 trim1 trim2 trim3 trim4 at_n1 at_dum atest vdd 0 core
 
 * load
 rload out mid 1k
@@ -26,10 +48,10 @@ cload out 0 10p
 * first-stage diodes (vsg, vbn, vdp).
 .param block=0
 .nodeset v(out)={2*(0.105+0.12*block)} v(xcore.rout)={2*(0.105+0.12*block)}
-.nodeset v(xcore.rn1)={vdd-vsg+0.045} v(xcore.xmain.n1)={vdd-vsg}
-.nodeset v(xcore.xmain.ma)={vdd-vsg-0.05} v(xcore.xrep.ma)={vdd-vsg-0.05} v(xcore.xrep.vdum)={vdd-vsg}
+.nodeset v(xcore.rn1)={vsupply-vsg+0.045} v(xcore.n1)={vsupply-vsg}
+.nodeset v(xcore.xmain.ma)={vsupply-vsg-0.05} v(xcore.xrep.ma)={vsupply-vsg-0.05} v(xcore.vdum)={vsupply-vsg}
 .nodeset v(xcore.xmain.dp)={vdp} v(xcore.xmain.dn)={vdp} v(xcore.xrep.dp)={vdp} v(xcore.xrep.dn)={vdp}
-.nodeset v(vbn)={vbn} v(vbp)={vdd-vsg}
+.nodeset v(vbn)={vbn} v(vbp)={vsupply-vsg}
 
 * Bypass skips the model evaluation of a device whose voltages have not moved since the last
 * iteration. It moves the outputs by less than 0.1 uV.
@@ -40,9 +62,98 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Node voltages on a fine sweep, 0.05 V to 0.76 V in 10 mV steps, and device quantities on a
-* coarse one, 0.1 V to 0.71 V in 61 mV steps. Each coarse point is solved in the block nearest to
+* Trim search at test. atest reads n1 and then vdum at codes 16 and 240, and the criterion is
+* (n1 - vdum) at 240 less that at 16, so the supply's drop cancels. It rises with the trim code, by
+* about 2 mV a step, and crosses zero where the replica's current tracks the load's at 27 C.
+* The search aims one step above that null, because the best code moves up with temperature by up
+* to seven steps at 85 C and down by about two at -40 C. A successive approximation keeps a bit
+* while the criterion stays at or below the target, and the last code is compared with the one
+* above.
+* settings: search
+let target = 0.002
+let criterion = vector(32)
+let measured = vector(32) * 0
+let weights = vector(5)
+compose weights values 16 8 4 2 1
+let code_found = 0
+let trial = 0
+let step = 0
+let select = 1
+let n1_low = 0
+let n1_high = 0
+let dum_low = 0
+let dum_high = 0
+let value = 0
+echo "trim n1_16 vdum_16 n1_240 vdum_240 criterion" > trim_search.txt
+if search = 0
+  let step = 7
+  let code_found = 15
+end
+while step < 7
+  if step < 5
+    let trial = code_found + weights[step]
+  end
+  if step = 5
+    let trial = code_found
+  end
+  if step = 6
+    let trial = code_found + 1
+    if trial > 31
+      let trial = 31
+    end
+  end
+  if measured[trial] = 0
+    let select = 1
+    while select < 3
+      alterparam trim = $&trial
+      alterparam select = $&select
+      reset
+* settings: search temperature
+      save v(atest)
+      dc vsrc 0.138125 0.671875 0.53375
+      if length(v(atest)) <> 2
+        echo "dc: the search at trim $&trial gave $&length(v(atest)) points"
+        quit 1
+      end
+      if select = 1
+        let const.n1_low = v(atest)[0]
+        let const.n1_high = v(atest)[1]
+      else
+        let const.dum_low = v(atest)[0]
+        let const.dum_high = v(atest)[1]
+      end
+      destroy
+      let select = select + 1
+    end
+    let value = (n1_high - dum_high) - (n1_low - dum_low)
+    let criterion[trial] = value
+    let measured[trial] = 1
+    echo "$&trial $&n1_low $&dum_low $&n1_high $&dum_high $&value" >> trim_search.txt
+  end
+  if step < 5
+    if criterion[trial] <= target
+      let code_found = trial
+    end
+  end
+  let step = step + 1
+end
+let upper = code_found + 1
+if upper > 31
+  let upper = 31
+end
+if search = 1
+  if abs(criterion[upper] - target) < abs(criterion[code_found] - target)
+    let code_found = upper
+  end
+end
+echo "trim_code = $&code_found"
+
+* Sweeps at the corner, first at the searched code with the device quantities, then at the reset
+* code 15. Node voltages on a fine sweep, 0.05 V to 0.76 V in 10 mV steps, and device quantities on
+* a coarse one, 0.1 V to 0.71 V in 61 mV steps. Each coarse point is solved in the block nearest to
 * it and appended to the device table.
+* settings: corner
+alterparam select = 0
 let inputs = vector(72)
 let outputs = vector(72)
 let differences = vector(72)
@@ -52,58 +163,74 @@ let device_first = vector(6)
 let device_last = vector(6)
 compose device_first values 0.1 0.222 0.344 0.466 0.527 0.649
 compose device_last values 0.161 0.283 0.405 0.466 0.588 0.71
+let sweep_code = code_found
+let pass = 0
 let block = 0
 let first = 0
 let last = 0
-let step = 0
 let index = 0
 unset appendwrite
-while block < 6
-  alterparam block = $&block
-  reset
+while pass < passes
+  alterparam trim = $&sweep_code
+  let block = 0
+  while block < 6
+    alterparam block = $&block
+    reset
+* settings: corner temperature
 
-  * after the reset, which drops the saves
-  save v(vin) v(out) v(fbm) v(fbr) v(xcore.rout)
-  let first = 0.05 + 0.12 * block
-  let last = first + 0.115
-  dc vsrc $&first $&last 0.01
-  if length(v(out)) <> 12
-    echo "dc: block $&block gave $&length(v(out)) points"
-    quit 1
-  end
-  let step = 0
-  while step < 12
-    let index = 12 * block + step
-    let const.inputs[index] = v(vin)[step]
-    let const.outputs[index] = v(out)[step]
-    let const.differences[index] = v(vin)[step] - v(fbm)[step]
-    let const.replica_outputs[index] = v(xcore.rout)[step]
-    let const.replica_differences[index] = v(vin)[step] - v(fbr)[step]
-    let step = step + 1
-  end
-  destroy
+    * after the reset, which drops the saves
+    save v(vin) v(out) v(fbm) v(fbr) v(xcore.rout)
+    let first = 0.05 + 0.12 * block
+    let last = first + 0.115
+    dc vsrc $&first $&last 0.01
+    if length(v(out)) <> 12
+      echo "dc: block $&block gave $&length(v(out)) points"
+      quit 1
+    end
+    let step = 0
+    while step < 12
+      let index = 12 * block + step
+      let const.inputs[index] = v(vin)[step]
+      let const.outputs[index] = v(out)[step]
+      let const.differences[index] = v(vin)[step] - v(fbm)[step]
+      let const.replica_outputs[index] = v(xcore.rout)[step]
+      let const.replica_differences[index] = v(vin)[step] - v(fbr)[step]
+      let step = step + 1
+    end
+    destroy
 
-  let first = const.device_first[block]
-  let last = const.device_last[block]
+    if pass = 0
+      let first = const.device_first[block]
+      let last = const.device_last[block]
 * devices: save
-  dc vsrc $&first $&last 0.061
+      dc vsrc $&first $&last 0.061
 * devices: write
-  destroy
-  set appendwrite
-  unset wr_vecnames
-  let block = block + 1
-end
-unset appendwrite
-set wr_vecnames
+      destroy
+      set appendwrite
+      unset wr_vecnames
+    end
+    let block = block + 1
+  end
+  unset appendwrite
+  set wr_vecnames
 
-setplot new
-let source = 0.05 + 0.01 * vector(72)
-let vin = const.inputs
-let out = const.outputs
-let vid = const.differences
-let rout = const.replica_outputs
-let vidr = const.replica_differences
-setscale source
-wrdata dc.txt vin out vid rout vidr
+  setplot new
+  let source = 0.05 + 0.01 * vector(72)
+  let vin = const.inputs
+  let out = const.outputs
+  let vid = const.differences
+  let rout = const.replica_outputs
+  let vidr = const.replica_differences
+  setscale source
+  if pass = 0
+    wrdata dc.txt vin out vid rout vidr
+  else
+    wrdata dc_untrimmed.txt vin out vid rout vidr
+  end
+  destroy
+  setplot const
+  let sweep_code = 15
+  let pass = pass + 1
+end
 .endc
 .end

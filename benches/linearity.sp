@@ -31,7 +31,18 @@ rd5 bit5 d5 1k
 rd6 bit6 d6 1k
 rd7 bit7 d7 1k
 
-xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefh vrefl ibias out vdd 0 rdac8
+vhigh high 0 {vdd}
+* trim at its reset code 15 and the test gates off, through 1 kOhm; a meter's 10 MOhm on atest
+rt0 high trim0 1k
+rt1 high trim1 1k
+rt2 high trim2 1k
+rt3 high trim3 1k
+rt4 0 trim4 1k
+rat1 0 at_n1 1k
+rat2 0 at_dum 1k
+rmeter atest 0 10meg
+
+xdut d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 at_n1 at_dum vrefh vrefl ibias out atest vdd 0 rdac8
 
 * load
 rload out mid 1k
@@ -43,15 +54,15 @@ cload out 0 10p
 * amplifier nodes start where the control block last found them. The inner nets carry the
 * extracted core's names, so a schematic run stops at the first of them.
 .param middle=32
-.param start_rn1={vdd-1.08} start_xmain_n1={vdd-1.13} start_xrep_vdum={vdd-1.13}
+.param start_rn1={vdd-1.08} start_n1={vdd-1.13} start_vdum={vdd-1.13}
 .param start_xmain_ma={vdd-1.18} start_xrep_ma={vdd-1.18}
 .param start_xmain_tail={vdd-0.6} start_xrep_tail={vdd-0.6}
 .param start_xmain_dp=0.53 start_xmain_dn=0.53 start_xrep_dp=0.53 start_xrep_dn=0.53
 .param start_vbn=0.73 start_vbp={vdd-1.13}
 .nodeset v(out)={2*vrefl+middle*2*(vrefh-vrefl)/256}
 .nodeset v(xdut.xcore.rout)={2*vrefl+middle*2*(vrefh-vrefl)/256}
-.nodeset v(xdut.xcore.rn1)={start_rn1} v(xdut.xcore.xmain_n1)={start_xmain_n1}
-.nodeset v(xdut.xcore.xrep_vdum)={start_xrep_vdum}
+.nodeset v(xdut.xcore.rn1)={start_rn1} v(xdut.xcore.n1)={start_n1}
+.nodeset v(xdut.xcore.vdum)={start_vdum}
 .nodeset v(xdut.xcore.xmain_ma)={start_xmain_ma} v(xdut.xcore.xrep_ma)={start_xrep_ma}
 .nodeset v(xdut.xcore.xmain_tail)={start_xmain_tail} v(xdut.xcore.xrep_tail)={start_xrep_tail}
 .nodeset v(xdut.xcore.xmain_dp)={start_xmain_dp} v(xdut.xcore.xmain_dn)={start_xmain_dn}
@@ -80,14 +91,14 @@ let step = 0
 let value = 0
 
 * amplifier nodes at the first block's middle code, from the fixed starting points
-save xdut.xcore.rn1 xdut.xcore.xmain_n1 xdut.xcore.xrep_vdum xdut.xcore.xmain_ma xdut.xcore.xrep_ma
+save xdut.xcore.rn1 xdut.xcore.n1 xdut.xcore.vdum xdut.xcore.xmain_ma xdut.xcore.xrep_ma
 save xdut.xcore.xmain_tail xdut.xcore.xrep_tail xdut.xcore.xmain_dp xdut.xcore.xmain_dn
 save xdut.xcore.xrep_dp xdut.xcore.xrep_dn xdut.vbn xdut.vbp
 dc vcode 32 32 1
 
 while block < 256 / size
   * starting points from the last sweep, extrapolated to this block's middle code
-  foreach node rn1 xmain_n1 xrep_vdum xmain_ma xrep_ma xmain_tail xrep_tail xmain_dp xmain_dn xrep_dp xrep_dn
+  foreach node rn1 n1 vdum xmain_ma xrep_ma xmain_tail xrep_tail xmain_dp xmain_dn xrep_dp xrep_dn
     let value = mean(v(xdut.xcore.$node))
     if block > 0
       let value = v(xdut.xcore.$node)[last] + (v(xdut.xcore.$node)[last] - v(xdut.xcore.$node)[step]) * (size / 2 + 0.5) / 8
@@ -106,7 +117,7 @@ while block < 256 / size
   reset
 
   * after the reset, which drops the saves
-  save out rh rl xdut.xcore.rn1 xdut.xcore.xmain_n1 xdut.xcore.xrep_vdum xdut.xcore.xmain_ma
+  save out rh rl xdut.xcore.rn1 xdut.xcore.n1 xdut.xcore.vdum xdut.xcore.xmain_ma
   save xdut.xcore.xrep_ma xdut.xcore.xmain_tail xdut.xcore.xrep_tail xdut.xcore.xmain_dp
   save xdut.xcore.xmain_dn xdut.xcore.xrep_dp xdut.xcore.xrep_dn xdut.vbn xdut.vbp
   dc vcode $&first $&last 1

@@ -23,7 +23,18 @@ rd5 code d5 1k
 rd6 code d6 1k
 rd7 code d7 1k
 
-xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefh vrefl ibias out vdd 0 rdac8
+vhigh high 0 {vdd}
+* trim at its reset code 15 and the test gates off, through 1 kOhm; a meter's 10 MOhm on atest
+rt0 high trim0 1k
+rt1 high trim1 1k
+rt2 high trim2 1k
+rt3 high trim3 1k
+rt4 0 trim4 1k
+rat1 0 at_n1 1k
+rat2 0 at_dum 1k
+rmeter atest 0 10meg
+
+xdut d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 at_n1 at_dum vrefh vrefl ibias out atest vdd 0 rdac8
 
 * load
 rload out mid 1k

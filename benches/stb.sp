@@ -41,7 +41,27 @@ xsw6 d6 s6 vrefh vrefl vdd 0 ladder_switch
 xsw7 d7 s7 vrefh vrefl vdd 0 ladder_switch
 xswt 0 st vrefh vrefl vdd 0 ladder_switch
 xladder s0 s1 s2 s3 s4 s5 s6 s7 st vin 0 ladder
-xcore vin out fbm inm fbr inr vbp vbn vdd 0 core
+
+* Trim code through 1 kOhm: the reset code 15 and both ends of the range. With tester=1, atest
+* carries n1 to a meter of 10 MOhm behind 100 pF of cable; otherwise the gates are off.
+.param trim=15 tester=0
+vt0 t0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
+vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 t2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vt3 t3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vt4 t4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
+vat1 a1 0 {vdd*tester}
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
+rt3 t3 trim3 1k
+rt4 t4 trim4 1k
+rat1 a1 at_n1 1k
+rat2 0 at_dum 1k
+rmeter atest 0 10meg
+ccable atest 0 100p
+
+xcore vin out fbm inm fbr inr vbp vbn trim0 trim1 trim2 trim3 trim4 at_n1 at_dum atest vdd 0 core
 xbias ibias vbp vbn vdd 0 bias
 
 * Tian probes: series voltage from tap to input, shunt current into the tap
@@ -57,27 +77,42 @@ cload out 0 10p
 .control
 set num_threads=1
 set wr_singlescale
-foreach code 128 0 255
-  alterparam code = $code
-  reset
 
-  alter vpm acmag = 1
-  ac dec 20 1k 1g
-  wrdata stb_main_{$code}_v.txt v(fbm) v(inm)
-  alter vpm acmag = 0
-  alter ipm acmag = 1
-  ac dec 20 1k 1g
-  wrdata stb_main_{$code}_i.txt i(vpm)
-  alter ipm acmag = 0
+* Both loops at the reset code 15 and at trim codes 0 and 31, then the main loop at the reset code
+* with the tester's meter on n1 (case 32)
+foreach case 15 0 31 32
+  if $case = 32
+    alterparam trim = 15
+    alterparam tester = 1
+    set name = tester
+  else
+    alterparam trim = $case
+    set name = trim$case
+  end
+  foreach code 128 0 255
+    alterparam code = $code
+    reset
 
-  alter vpr acmag = 1
-  ac dec 20 1k 1g
-  wrdata stb_replica_{$code}_v.txt v(fbr) v(inr)
-  alter vpr acmag = 0
-  alter ipr acmag = 1
-  ac dec 20 1k 1g
-  wrdata stb_replica_{$code}_i.txt i(vpr)
-  alter ipr acmag = 0
+    alter vpm acmag = 1
+    ac dec 20 1k 1g
+    wrdata stb_main_{$name}_{$code}_v.txt v(fbm) v(inm)
+    alter vpm acmag = 0
+    alter ipm acmag = 1
+    ac dec 20 1k 1g
+    wrdata stb_main_{$name}_{$code}_i.txt i(vpm)
+    alter ipm acmag = 0
+
+    if $case < 32
+      alter vpr acmag = 1
+      ac dec 20 1k 1g
+      wrdata stb_replica_{$name}_{$code}_v.txt v(fbr) v(inr)
+      alter vpr acmag = 0
+      alter ipr acmag = 1
+      ac dec 20 1k 1g
+      wrdata stb_replica_{$name}_{$code}_i.txt i(vpr)
+      alter ipr acmag = 0
+    end
+  end
 end
 .endc
 .end

@@ -31,7 +31,7 @@ def test_inner_nets_take_the_extraction_names():
     library = devices.read([case("devices_schematic.sp")])
     flat = {device.path: device for device in devices.flatten(library, "core", "xdut.xcore")}
     assert flat["xdut.xcore.xmain.xmt"].nets == ("xmain_tail", "vbp", "vdd", "vdd")
-    assert flat["xdut.xcore.xmain.xm4"].nets == ("xmain_n1", "xmain_dn", "vss", "vss")
+    assert flat["xdut.xcore.xmain.xm4"].nets == ("n1", "xmain_dn", "vss", "vss")
     # the replica's n1 is the core's own net rn1
     assert flat["xdut.xcore.xrep.xm6r"].nets == ("rout", "rn1", "vdd", "vdd")
     assert flat["xdut.xcore.xrl"].nets == ("rout", "vss", "vss")
@@ -46,7 +46,7 @@ def test_extracted_roles_with_either_end_first():
     assert paths(found["m6"]) == ["xcore.x2", "xcore.x6"]
     assert paths(found["pair"]) == ["xcore.x3", "xcore.x4"]
     assert paths(found["replica_pair"]) == ["xcore.x7", "xcore.x8"]
-    assert found["m6"][0].nets == ("out", "xmain_n1", "vdd", "vdd")
+    assert found["m6"][0].nets == ("out", "n1", "vdd", "vdd")
     assert devices.is_flat(library, "core")
 
 

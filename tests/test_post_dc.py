@@ -31,7 +31,7 @@ def write(folder, vin, out, vid, vidr=None, fingers=None, device_vin=None):
     plain = {
         "mc": [{"id": np.full(n, 1e-4), "vds": np.full(n, 0.5), "vdsat": np.full(n, 0.1)}],
         "m6r": [{"id": np.full(n, 1e-4), "vds": np.full(n, 0.5), "vdsat": np.full(n, 0.1)}],
-        "m6": [{"id": np.full(n, 2e-4)}],
+        "m6": [{"id": np.full(n, 2e-4), "vds": np.full(n, 0.5), "vdsat": np.full(n, 0.1)}],
         "pair": [{"vds": np.full(n, 0.5), "vdsat": np.full(n, 0.1)}],
     }
     plain.update(fingers or {})
@@ -78,7 +78,8 @@ def test_currents_are_summed_over_fingers_and_taken_at_their_least(tmp_path):
         "mc": [{"id": low_dip, "vds": flat + 0.5, "vdsat": flat},
                {"id": -flat, "vds": flat + 0.5, "vdsat": flat}],
         "m6r": [{"id": high_dip, "vds": flat + 0.5, "vdsat": flat}],
-        "m6": [{"id": flat}, {"id": 2 * flat}, {"id": high_dip}],
+        "m6": [{"id": flat, "vds": flat + 0.5, "vdsat": flat}, {"id": 2 * flat, "vds": flat + 0.5, "vdsat": flat},
+               {"id": high_dip, "vds": flat + 0.5, "vdsat": flat}],
     })
     result, _ = figures(tmp_path)
     assert result["mc_min_ma"] == pytest.approx(0.12)
@@ -102,11 +103,13 @@ def test_headroom_of_the_worst_finger_at_each_end(tmp_path, first_worst_high):
     fingers = headroom_fingers(vin, first_worst_high)
     pair = [{"vds": 0.35 + vin, "vdsat": np.full_like(vin, 0.1)},
             {"vds": -(0.3 + vin), "vdsat": np.full_like(vin, 0.08)}]
-    write(tmp_path, vin, 2 * vin, 1e-6 * vin, fingers={"mc": fingers, "m6r": fingers[::-1], "pair": pair})
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin,
+          fingers={"mc": fingers, "m6r": fingers[::-1], "m6": fingers, "pair": pair})
     result, _ = figures(tmp_path)
     # top: 1.8 - 1.42 = 0.38 V less 0.2 V (wide) or 0.05 V and 0.1 V (narrow)
     assert result["mc_sat_high_v"] == pytest.approx(0.18, abs=1e-6)
     assert result["m6r_sat_high_v"] == pytest.approx(0.18, abs=1e-6)
+    assert result["m6_sat_high_v"] == pytest.approx(0.18, abs=1e-6)
     # bottom: 1.6 V less 0.2 V (wide) against 0.1 V (narrow)
     assert result["mc_sat_low_v"] == pytest.approx(1.4, abs=1e-6)
     assert result["m6r_sat_low_v"] == pytest.approx(1.4, abs=1e-6)
@@ -232,9 +235,136 @@ def test_starting_points_of_an_unknown_process_fail():
 def test_corner_parameters_need_the_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
     line = dc.corner_parameters()
     assert line.startswith(".param vsg=")
     assert float(line.split()[1].split("=")[1]) == pytest.approx(1.0263, abs=1e-4)
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(SystemExit):
         dc.corner_parameters()
+
+
+# Trim search
+
+SEARCH_HEADER = "trim n1_16 vdum_16 n1_240 vdum_240 criterion"
+
+
+def write_search(folder, rows):
+    """rows: (code, criterion in V); the readings are made up around it."""
+    lines = [SEARCH_HEADER]
+    for code, criterion in rows:
+        n1_16, dum_16, dum_240 = 0.67, 0.665, 0.662
+        n1_240 = dum_240 + (n1_16 - dum_16) + criterion
+        lines.append(f"{code} {n1_16:.6g} {dum_16:.6g} {n1_240:.6g} {dum_240:.6g} {criterion:.6g}")
+    (folder / dc.SEARCH_FILE).write_text("\n".join(lines) + "\n")
+
+
+def linear_search(null, slope=0.002):
+    """The rows that the deck's successive approximation and neighbour check measure, for a
+    criterion that reaches the target (one 2 mV step above its null) at the code null."""
+    criterion = {code: dc.SEARCH_TARGET + slope * (code - null) for code in range(32)}
+    rows, found = [], 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = found + bit
+        rows.append((trial, criterion[trial]))
+        if criterion[trial] <= dc.SEARCH_TARGET:
+            found = trial
+    measured = {code for code, _ in rows}
+    for code in (found, min(found + 1, 31)):
+        if code not in measured:
+            rows.append((code, criterion[code]))
+            measured.add(code)
+    return rows
+
+
+@pytest.mark.parametrize("null, expected", [(15.2, 15), (15.8, 16), (3.4, 3), (26.6, 27), (-2.0, 0), (40.0, 31)])
+def test_search_ends_on_the_code_nearest_the_target(tmp_path, null, expected):
+    write_search(tmp_path, linear_search(null))
+    code, criterion = dc.search(tmp_path / dc.SEARCH_FILE)
+    assert code == expected
+    assert criterion == pytest.approx(dc.SEARCH_TARGET + 0.002 * (expected - null), abs=2e-6)
+
+
+def test_search_aims_one_step_above_the_null(tmp_path):
+    # a criterion of 2 mV a step through zero at code 12 reaches the target at code 13
+    rows = [(code, 0.002 * (code - 12)) for code in (16, 8, 12, 14, 13)]
+    write_search(tmp_path, rows)
+    assert dc.search(tmp_path / dc.SEARCH_FILE)[0] == 13
+
+
+def test_search_in_either_order_of_rows(tmp_path):
+    rows = linear_search(9.7)
+    write_search(tmp_path, rows[::-1])
+    assert dc.search(tmp_path / dc.SEARCH_FILE)[0] == 10
+
+
+def test_search_that_skipped_a_code_fails(tmp_path):
+    rows = [row for row in linear_search(9.7) if row[0] != 8]
+    write_search(tmp_path, rows)
+    with pytest.raises(SystemExit):
+        dc.search(tmp_path / dc.SEARCH_FILE)
+
+
+def test_search_criterion_that_does_not_follow_its_readings_fails(tmp_path):
+    write_search(tmp_path, linear_search(9.7))
+    lines = (tmp_path / dc.SEARCH_FILE).read_text().splitlines()
+    words = lines[2].split()
+    words[-1] = str(-float(words[-1]))
+    lines[2] = " ".join(words)
+    (tmp_path / dc.SEARCH_FILE).write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit):
+        dc.search(tmp_path / dc.SEARCH_FILE)
+
+
+def test_missing_or_garbled_search_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        dc.search(tmp_path / dc.SEARCH_FILE)
+    (tmp_path / dc.SEARCH_FILE).write_text(SEARCH_HEADER + "\n16 0.67 0.66 oops 0.66 0.001\n")
+    with pytest.raises(SystemExit):
+        dc.search(tmp_path / dc.SEARCH_FILE)
+
+
+def test_trim_code_line_is_read_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: x\ntrim_code = 26\n")
+    assert dc.trim_code_printed(log) == 26
+    log.write_text("trim_code = 26\ntrim_code = 3\n")
+    with pytest.raises(SystemExit):
+        dc.trim_code_printed(log)
+    log.write_text("no code\n")
+    with pytest.raises(SystemExit):
+        dc.trim_code_printed(log)
+
+
+def test_untrimmed_gain_reads_its_own_file(tmp_path):
+    vin = sweep()
+    write(tmp_path, vin, 2 * vin, 1e-6 * vin)
+    (tmp_path / "dc.txt").rename(tmp_path / dc.UNTRIMMED_FILE)
+    # 0.61 uV peak to peak: 126 dB
+    assert dc.untrimmed_gain_db(tmp_path / dc.UNTRIMMED_FILE) == pytest.approx(20 * np.log10(1.22 / 0.61e-6), abs=0.05)
+
+
+def test_settings_put_the_search_at_test_and_the_sweeps_at_the_corner():
+    deck = "* title\n" + "\n".join(dc.SETTINGS) + "\n.end\n"
+    text = dc.with_settings(deck, "ss", -40.0, 1.62)
+    lines = text.splitlines()
+    assert lines[1].startswith(".param vsg=1.2435")
+    search = lines.index("alterparam vsupply = 1.8")
+    corner = lines.index("alterparam vsupply = 1.62")
+    assert search < lines.index("option temp = 27.0") < corner < lines.index("option temp = -40.0")
+    assert "alterparam rsupply = 2.0" in lines[search:corner]
+    assert "alterparam vsg = 1.1410" in lines[search:corner]
+    assert "alterparam vsg = 1.2435" in lines[corner:]
+    assert "let search = 1" in lines
+
+
+def test_settings_without_the_search_sweep_once():
+    deck = "* title\n" + "\n".join(dc.SETTINGS) + "\n.end\n"
+    lines = dc.with_settings(deck, "tt", 27.0, 1.8, search=False).splitlines()
+    assert "let search = 0" in lines and "let passes = 1" in lines
+
+
+def test_template_without_a_settings_marker_fails():
+    deck = "* title\n" + "\n".join(dc.SETTINGS[:3]) + "\n.end\n"
+    with pytest.raises(SystemExit):
+        dc.with_settings(deck, "tt", 27.0, 1.8)

@@ -115,3 +115,29 @@ def test_device_file_of_another_time_axis_fails(tmp_path):
             handle.write(f"{time:.12e} -2e-4\n")
     with pytest.raises(SystemExit):
         figures(tmp_path)
+
+
+def bumped(time, up, down, width=20e-9):
+    """Exponential steps with a bump of the given height past the final value 200 ns after each
+    edge, where the exponential has settled to within a nanovolt."""
+    out = response(time, 10e-9, 10e-9)
+    for edge, height in ((settle.RISE_AT, up), (settle.FALL_AT, -down)):
+        out += height * np.exp(-(((time - edge - 200e-9) / width) ** 2))
+    return out
+
+
+@pytest.mark.parametrize("up, down", [(0.087, 0.01), (0.01, 0.087)])
+def test_overshoot_takes_the_larger_step_in_either_order(tmp_path, up, down):
+    write(tmp_path, TIME, bumped(TIME, 1.22 * up, 1.22 * down))
+    result = figures(tmp_path)
+    assert result["rise_overshoot_mv"] == pytest.approx(1220 * up, rel=0.01)
+    assert result["fall_overshoot_mv"] == pytest.approx(1220 * down, rel=0.01)
+    assert result["overshoot_mv"] == pytest.approx(1220 * 0.087, rel=0.01)
+    assert result["overshoot_pct"] == pytest.approx(8.7, rel=0.01)
+
+
+def test_exponential_steps_have_no_overshoot(tmp_path):
+    write(tmp_path, TIME, response(TIME, 12e-9, 17e-9))
+    result = figures(tmp_path)
+    assert result["overshoot_mv"] < 1e-6
+    assert result["rise_overshoot_mv"] < 1e-6

@@ -33,11 +33,18 @@ def expected_margin(dc_gain, pole1, pole2):
     return 180 - np.degrees(np.arctan(crossover / pole1) + np.arctan(crossover / pole2)), crossover
 
 
-def fill(folder, margins):
-    """Second pole per code chosen to give roughly the margins asked for."""
-    for name in stb.LOOPS:
+CASES = (stb.RESET_TRIM,) + stb.TRIM_ENDS
+
+
+def fill(folder, margins, cases=CASES, tester=True):
+    """Second pole per code chosen to give roughly the margins asked for, in every case."""
+    for case in cases:
+        for name in stb.LOOPS:
+            for code, pole2 in zip(stb.CODES, margins):
+                write_loop(folder, name, f"{case}_{code}", loop(FREQUENCY, 1000, 1e4, pole2))
+    if tester:
         for code, pole2 in zip(stb.CODES, margins):
-            write_loop(folder, name, code, loop(FREQUENCY, 1000, 1e4, pole2))
+            write_loop(folder, "main", f"{stb.TESTER}_{code}", loop(FREQUENCY, 1000, 1e4, pole2))
 
 
 def test_known_two_pole_margin(tmp_path):
@@ -62,31 +69,66 @@ def test_worst_code_is_taken_in_either_order(tmp_path):
 
 
 def test_unstable_sign_reads_as_a_low_margin(tmp_path):
+    fill(tmp_path, (1e7, 1e7, 1e7))
     for name in stb.LOOPS:
         for code in stb.CODES:
-            write_loop(tmp_path, name, code, -loop(FREQUENCY, 1000, 1e4, 1e7))
+            write_loop(tmp_path, name, f"{stb.RESET_TRIM}_{code}", -loop(FREQUENCY, 1000, 1e4, 1e7))
     assert stb.figures(tmp_path)["pm_deg"] < 0
+
+
+def test_trim_ends_take_the_worse_end_in_either_order(tmp_path):
+    fill(tmp_path, (3e7, 3e7, 3e7))
+    fill(tmp_path, (5e6, 3e7, 3e7), cases=(stb.TRIM_ENDS[0],), tester=False)
+    first = stb.figures(tmp_path)
+    fill(tmp_path, (3e7, 3e7, 3e7))
+    fill(tmp_path, (3e7, 3e7, 5e6), cases=(stb.TRIM_ENDS[1],), tester=False)
+    second = stb.figures(tmp_path)
+    worst, _ = expected_margin(1000, 1e4, 5e6)
+    best, _ = expected_margin(1000, 1e4, 3e7)
+    for result in (first, second):
+        assert result["pm_trim_ends_deg"] == pytest.approx(worst, abs=0.3)
+        assert result["replica_pm_trim_ends_deg"] == pytest.approx(worst, abs=0.3)
+        # the locked rows stay at the reset code
+        assert result["pm_deg"] == pytest.approx(best, abs=0.3)
+    assert first["main_pm_trim0_code128_deg"] < first["main_pm_trim31_code128_deg"]
+    assert second["main_pm_trim31_code255_deg"] < second["main_pm_trim0_code255_deg"]
+
+
+def test_tester_margin_is_the_main_loop_with_the_meter(tmp_path):
+    fill(tmp_path, (3e7, 3e7, 3e7))
+    for code, pole2 in zip(stb.CODES, (3e7, 2e6, 3e7)):
+        write_loop(tmp_path, "main", f"{stb.TESTER}_{code}", loop(FREQUENCY, 1000, 1e4, pole2))
+    result = stb.figures(tmp_path)
+    assert result["pm_tester_deg"] == pytest.approx(expected_margin(1000, 1e4, 2e6)[0], abs=0.3)
+    assert result["pm_tester_deg"] < result["pm_deg"]
+
+
+def test_missing_tester_run_fails(tmp_path):
+    fill(tmp_path, (1e7, 1e7, 1e7), tester=False)
+    with pytest.raises(SystemExit):
+        stb.figures(tmp_path)
 
 
 def test_missing_run_fails(tmp_path):
     fill(tmp_path, (1e7, 1e7, 1e7))
-    (tmp_path / "stb_replica_255_i.txt").unlink()
+    (tmp_path / f"stb_replica_{stb.RESET_TRIM}_255_i.txt").unlink()
     with pytest.raises(SystemExit):
         stb.figures(tmp_path)
 
 
 def test_garbled_run_fails(tmp_path):
     fill(tmp_path, (1e7, 1e7, 1e7))
-    (tmp_path / "stb_main_0_v.txt").write_text("1e3 0.5\n2e3 oops\n")
+    (tmp_path / f"stb_main_{stb.RESET_TRIM}_0_v.txt").write_text("1e3 0.5\n2e3 oops\n")
     with pytest.raises(SystemExit):
         stb.figures(tmp_path)
 
 
 def fill_gains(folder, gains):
-    """Low-frequency loop gain per code in CODES order, the same poles everywhere."""
+    """Low-frequency loop gain per code in CODES order at the reset code, the same poles everywhere."""
+    fill(folder, (1e7, 1e7, 1e7))
     for name in stb.LOOPS:
         for code, dc_gain in zip(stb.CODES, gains):
-            write_loop(folder, name, code, loop(FREQUENCY, dc_gain, 1e4, 1e7))
+            write_loop(folder, name, f"{stb.RESET_TRIM}_{code}", loop(FREQUENCY, dc_gain, 1e4, 1e7))
 
 
 def a_m_db(dc_gain):
@@ -115,9 +157,9 @@ def test_a_m_takes_the_least_code_in_either_order(tmp_path):
 
 def test_a_m_needs_the_sweep_to_start_at_1_khz(tmp_path):
     fill(tmp_path, (1e7, 1e7, 1e7))
-    path = tmp_path / "stb_main_0_v.txt"
+    path = tmp_path / f"stb_main_{stb.RESET_TRIM}_0_v.txt"
     path.write_text("".join(path.read_text().splitlines(keepends=True)[4:]))
-    path = tmp_path / "stb_main_0_i.txt"
+    path = tmp_path / f"stb_main_{stb.RESET_TRIM}_0_i.txt"
     path.write_text("".join(path.read_text().splitlines(keepends=True)[4:]))
     with pytest.raises(SystemExit):
         stb.figures(tmp_path)

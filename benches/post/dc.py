@@ -9,7 +9,14 @@ import table
 
 TEMPLATE = os.path.join(bench.ROOT, "benches", "dc.sp")
 DATA_FILE = "dc.txt"
+UNTRIMMED_FILE = "dc_untrimmed.txt"
 DEVICE_FILE = "dc_devices.txt"
+SEARCH_FILE = "trim_search.txt"
+SEARCH_COLUMNS = ["trim", "n1_16", "vdum_16", "n1_240", "vdum_240", "criterion"]
+TRIM_CODES = 32
+RESET_CODE = 15
+# one step of the criterion above its null at 27 C, where the search aims
+SEARCH_TARGET = 0.002
 LSB = (0.71 - 0.1) * 2 / 256
 OUT_LOW = 0.2
 OUT_HIGH = 1.42
@@ -18,7 +25,7 @@ COLUMNS = ["vin", "out", "vid", "rout", "vidr"]
 QUANTITIES = {
     "mc": ("id", "vds", "vdsat"),
     "m6r": ("id", "vds", "vdsat"),
-    "m6": ("id",),
+    "m6": ("id", "vds", "vdsat"),
     "pair": ("vds", "vdsat"),
 }
 
@@ -79,6 +86,41 @@ def offset_at_mid(vin, out, difference):
     return np.interp(OUT_MID, rising, difference[mask])
 
 
+def search(path):
+    """Trim code that the deck's search chose, and its criterion, checked against the readings.
+
+    Each row is one code's readings through atest and its criterion, in the order measured. The
+    successive approximation keeps a bit while the criterion is at or below the target; the code it
+    ends on is then compared with the one above, and the one nearer the target wins.
+    """
+    rows = table.read(path, SEARCH_COLUMNS, "dc", 5)
+    codes = rows[:, 0]
+    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes >= TRIM_CODES):
+        raise SystemExit(f"dc: trim codes out of range in {path}")
+    if len(set(codes)) != len(codes):
+        raise SystemExit(f"dc: a trim code is measured twice in {path}")
+    recomputed = (rows[:, 3] - rows[:, 4]) - (rows[:, 1] - rows[:, 2])
+    # echo prints six digits, so the readings carry up to 1 uV of rounding each
+    if not np.allclose(recomputed, rows[:, 5], rtol=0, atol=3e-6):
+        raise SystemExit(f"dc: a criterion does not follow from its readings in {path}")
+    criterion = dict(zip(codes.astype(int), rows[:, 5]))
+
+    found = 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = found + bit
+        if trial not in criterion:
+            raise SystemExit(f"dc: the search never measured trim code {trial} in {path}")
+        if criterion[trial] <= SEARCH_TARGET:
+            found = trial
+    upper = min(found + 1, TRIM_CODES - 1)
+    for code in (found, upper):
+        if code not in criterion:
+            raise SystemExit(f"dc: the search never measured trim code {code} in {path}")
+    if abs(criterion[upper] - SEARCH_TARGET) < abs(criterion[found] - SEARCH_TARGET):
+        found = upper
+    return found, criterion[found]
+
+
 def figures(path, device_path):
     sweep, data = load(path)
     if np.any(np.diff(sweep) <= 0):
@@ -101,7 +143,7 @@ def figures(path, device_path):
 
     # V_SD - V_DS(sat): the signs of vds and vdsat follow the device's type and terminal order
     margin = {role: np.abs(roles[role]["vds"]) - np.abs(roles[role]["vdsat"])
-              for role in ("mc", "m6r", "pair")}
+              for role in ("mc", "m6r", "m6", "pair")}
 
     main_offset = offset_at_mid(vin, out, data["vid"])
     replica_offset = offset_at_mid(vin, out, data["vidr"])
@@ -117,6 +159,7 @@ def figures(path, device_path):
         "mc_sat_high_v": headroom_at(device_sweep, margin["mc"], OUT_HIGH / 2),
         "m6r_sat_low_v": headroom_at(device_sweep, margin["m6r"], OUT_LOW / 2),
         "m6r_sat_high_v": headroom_at(device_sweep, margin["m6r"], OUT_HIGH / 2),
+        "m6_sat_high_v": headroom_at(device_sweep, margin["m6"], OUT_HIGH / 2),
         "pair_sat_low_v": headroom_at(device_sweep, margin["pair"], OUT_LOW / 2),
         "pair_sat_high_v": headroom_at(device_sweep, margin["pair"], OUT_HIGH / 2),
         "main_offset_mv": 1e3 * main_offset,
@@ -154,29 +197,108 @@ def starting_points(process, temperature):
             for name, value in base.items()}
 
 
-def corner_parameters():
+# The search runs as at test: 27 C, 1.8 V and 2 Ohm of supply resistance
+SEARCH_TEMP = 27.0
+SEARCH_SUPPLY = 1.8
+SEARCH_RESISTANCE = 2.0
+SWEEP_RESISTANCE = "1m"
+SETTINGS = ("* settings: search", "* settings: search temperature", "* settings: corner",
+            "* settings: corner temperature")
+
+
+def corner():
     try:
         process = os.environ["SIGNOFF_PROCESS"]
         temperature = float(os.environ["SIGNOFF_TEMP"])
+        supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        raise SystemExit(f"dc: no usable SIGNOFF_PROCESS or SIGNOFF_TEMP ({error})")
+        raise SystemExit(f"dc: no usable SIGNOFF_PROCESS, SIGNOFF_TEMP or SIGNOFF_VDD ({error})")
+    return process, temperature, supply
+
+
+def corner_parameters():
+    """The corner's starting points as a .param line, for the model's decks."""
+    process, temperature, _ = corner()
     values = starting_points(process, temperature)
     return ".param " + " ".join(f"{name}={value:.4f}" for name, value in values.items())
+
+
+def settings(process, temperature, supply, search=True):
+    """Control lines for the search at test and for the sweeps at the corner, by marker.
+
+    Without the search the deck sweeps once, at the reset code, as the model wants it.
+    """
+    def points(at):
+        return [f"alterparam {name} = {value:.4f}" for name, value in starting_points(process, at).items()]
+
+    return {
+        SETTINGS[0]: [f"let search = {int(search)}", f"let passes = {2 if search else 1}",
+                      f"alterparam vsupply = {SEARCH_SUPPLY}", f"alterparam rsupply = {SEARCH_RESISTANCE}"]
+        + points(SEARCH_TEMP),
+        SETTINGS[1]: [f"option temp = {SEARCH_TEMP}"],
+        SETTINGS[2]: [f"alterparam vsupply = {supply}", f"alterparam rsupply = {SWEEP_RESISTANCE}"]
+        + points(temperature),
+        SETTINGS[3]: [f"option temp = {temperature}"],
+    }
+
+
+def with_settings(deck, process, temperature, supply, search=True):
+    """Deck with the corner's starting points after its title and the control lines at their markers."""
+    title, rest = deck.split("\n", 1)
+    values = starting_points(process, temperature)
+    lines = [title, ".param " + " ".join(f"{name}={value:.4f}" for name, value in values.items())]
+    found = dict.fromkeys(SETTINGS, 0)
+    lines_by_marker = settings(process, temperature, supply, search)
+    for line in rest.splitlines():
+        marker = line.strip()
+        if marker in found:
+            found[marker] += 1
+            lines += lines_by_marker[marker]
+        else:
+            lines.append(line)
+    missing = [marker for marker, count in found.items() if count != 1]
+    if missing:
+        raise SystemExit(f"dc: the template must hold each of these lines once: {'; '.join(missing)}")
+    return "\n".join(lines) + "\n"
 
 
 def run():
     setting = bench.setting()
     deck, _ = bench.build(TEMPLATE, setting, "core", "xcore", QUANTITIES, DEVICE_FILE)
-    title, rest = deck.split("\n", 1)
-    deck = f"{title}\n{corner_parameters()}\n{rest}"
-    bench.simulate(deck, setting.folder)
+    bench.simulate(with_settings(deck, *corner()), setting.folder)
     return setting.folder
+
+
+def untrimmed_gain_db(path):
+    _, data = load(path)
+    return effective_gain_db(data["vin"], data["vid"])
+
+
+def trim_code_printed(log_path):
+    """The code that the deck set for its sweeps, from its own line in the log."""
+    try:
+        with open(log_path) as log:
+            values = [line.split("=", 1)[1].strip() for line in log if line.startswith("trim_code = ")]
+    except OSError as error:
+        raise SystemExit(f"dc: cannot read {log_path}: {error}")
+    if len(values) != 1:
+        raise SystemExit(f"dc: {log_path} holds {len(values)} trim_code lines")
+    try:
+        return int(float(values[0]))
+    except ValueError:
+        raise SystemExit(f"dc: unreadable trim_code line in {log_path}")
 
 
 def main(argv):
     # with a folder, only the figures of an earlier run
     folder = argv[1] if len(argv) > 1 else run()
+    code, criterion = search(os.path.join(folder, SEARCH_FILE))
+    if trim_code_printed(os.path.join(folder, "run.log")) != code:
+        raise SystemExit("dc: the deck swept at another trim code than its search readings give")
     result, notes = figures(os.path.join(folder, DATA_FILE), os.path.join(folder, DEVICE_FILE))
+    result["trim_code"] = code
+    result["trim_criterion_mv"] = 1e3 * criterion
+    result["gain_untrimmed_db"] = untrimmed_gain_db(os.path.join(folder, UNTRIMMED_FILE))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     for note in notes:

@@ -59,7 +59,7 @@ class Role:
 ROLES = {
     "mc": Role("mc", KIT + "pfet", ("rn1",), ends=frozenset({"out", "vdd"})),
     "m6r": Role("m6r", KIT + "pfet", ("rn1",), ends=frozenset({"rout", "vdd"})),
-    "m6": Role("m6", KIT + "pfet", ("xmain_n1",), ends=frozenset({"out", "vdd"})),
+    "m6": Role("m6", KIT + "pfet", ("n1",), ends=frozenset({"out", "vdd"})),
     "pair": Role("pair", KIT + "pfet_01v8_lvt", ("vin", "inm"), source="xmain_tail"),
     "replica_pair": Role("replica_pair", KIT + "pfet_01v8_lvt", ("vin", "inr"), source="xrep_tail"),
 }

@@ -104,7 +104,7 @@ def run_blocks(setting):
     bench.simulate(with_parameters(deck, [starting]), setting.folder, "model_amp_step")
 
     deck, _ = bench.build(dc.TEMPLATE, setting, "core", "xcore", dc.QUANTITIES, dc.DEVICE_FILE)
-    bench.simulate(with_parameters(deck, [starting]), setting.folder, "dc")
+    bench.simulate(dc.with_settings(deck, *dc.corner(), search=False), setting.folder, "dc")
 
 
 def ladder_source(folder):

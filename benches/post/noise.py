@@ -20,6 +20,7 @@ GROUPS = (
     ("replica", ".xrep."),
     ("replica", ".xfbr."),
     ("replica", ".xrl"),
+    ("replica", ".xcore.xt"),
     ("amplifier", ".xcore."),
 )
 DEVICE_TOTAL = re.compile(r"^onoise(\.m\..*\.m[a-z0-9_]+|_r\..*\.r(body|head))$")

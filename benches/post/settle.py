@@ -60,12 +60,26 @@ def settling(time, out, start, stop, band=0.5 * LSB):
     return exit_time - start, slew_time, abs(step)
 
 
+def overshoot(time, out, start, stop):
+    """How far the output runs past the value at stop, in the step's own direction; 0 if never."""
+    window = (time >= start) & (time <= stop)
+    final = np.interp(stop, time, out)
+    direction = np.sign(final - np.interp(start, time, out))
+    return max(0.0, float(np.max(direction * (out[window] - final))))
+
+
 def figures(path, device_path):
     time, out, m6 = load(path, device_path)
     rise, rise_slew, rise_step = settling(time, out, RISE_AT, FALL_AT)
     fall, fall_slew, fall_step = settling(time, out, FALL_AT, END_AT)
     fall_window = (time >= FALL_AT) & (time <= END_AT)
+    rise_over = overshoot(time, out, RISE_AT, FALL_AT)
+    fall_over = overshoot(time, out, FALL_AT, END_AT)
     return {
+        "rise_overshoot_mv": 1e3 * rise_over,
+        "fall_overshoot_mv": 1e3 * fall_over,
+        "overshoot_mv": 1e3 * max(rise_over, fall_over),
+        "overshoot_pct": 100 * max(rise_over / rise_step, fall_over / fall_step),
         "rise_ns": rise * 1e9,
         "fall_ns": fall * 1e9,
         "rise_slew_ns": rise_slew * 1e9,

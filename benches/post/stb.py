@@ -6,6 +6,9 @@ import numpy as np
 
 CODES = (128, 0, 255)
 LOOPS = ("main", "replica")
+RESET_TRIM = "trim15"
+TRIM_ENDS = ("trim0", "trim31")
+TESTER = "tester"
 LOWEST_HZ = 1e3
 FEEDBACK = 0.5
 
@@ -66,26 +69,47 @@ def amplifier_gain_db(frequency, gain):
     return 20 * np.log10(np.abs(gain[0]) / FEEDBACK)
 
 
+def margins(folder, case, loop):
+    """Phase margins, crossovers and, for the main loop, amp_main's gain at each code of one case."""
+    result = {}
+    for code in CODES:
+        frequency, (tap_v, input_v) = read_complex(os.path.join(folder, f"stb_{loop}_{case}_{code}_v.txt"), 2)
+        frequency_i, (probe_i,) = read_complex(os.path.join(folder, f"stb_{loop}_{case}_{code}_i.txt"), 1)
+        if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
+            raise SystemExit(f"stb: the two {loop} runs of {case} at code {code} differ in frequency")
+        gain = loop_gain(tap_v, input_v, probe_i)
+        margin, crossover = phase_margin(frequency, gain)
+        result[code] = (margin, crossover, amplifier_gain_db(frequency, gain))
+    return result
+
+
 def figures(folder):
     result = {}
-    amplifier = []
     for loop in LOOPS:
-        margins = []
-        for code in CODES:
-            frequency, (tap_v, input_v) = read_complex(os.path.join(folder, f"stb_{loop}_{code}_v.txt"), 2)
-            frequency_i, (probe_i,) = read_complex(os.path.join(folder, f"stb_{loop}_{code}_i.txt"), 1)
-            if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
-                raise SystemExit(f"stb: the two {loop} runs at code {code} differ in frequency")
-            gain = loop_gain(tap_v, input_v, probe_i)
-            margin, crossover = phase_margin(frequency, gain)
-            margins.append(margin)
+        found = margins(folder, RESET_TRIM, loop)
+        for code, (margin, crossover, amplifier) in found.items():
             result[f"{loop}_pm_code{code}_deg"] = margin
             result[f"{loop}_ugf_code{code}_mhz"] = crossover / 1e6
             if loop == "main":
-                amplifier.append(amplifier_gain_db(frequency, gain))
-                result[f"a_m_code{code}_db"] = amplifier[-1]
-        result["pm_deg" if loop == "main" else "replica_pm_deg"] = min(margins)
-    result["a_m_db"] = min(amplifier)
+                result[f"a_m_code{code}_db"] = amplifier
+        prefix = "" if loop == "main" else "replica_"
+        result[f"{prefix}pm_deg"] = min(margin for margin, _, _ in found.values())
+        if loop == "main":
+            result["a_m_db"] = min(amplifier for _, _, amplifier in found.values())
+
+        # the trim's ends
+        ends = []
+        for case in TRIM_ENDS:
+            for code, (margin, _, _) in margins(folder, case, loop).items():
+                result[f"{loop}_pm_{case}_code{code}_deg"] = margin
+                ends.append(margin)
+        result[f"{prefix}pm_trim_ends_deg"] = min(ends)
+
+    # the tester's meter and cable on n1 through the test gate
+    tester = margins(folder, TESTER, "main")
+    for code, (margin, _, _) in tester.items():
+        result[f"main_pm_tester_code{code}_deg"] = margin
+    result["pm_tester_deg"] = min(margin for margin, _, _ in tester.values())
     return result
 
 

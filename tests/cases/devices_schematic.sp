@@ -1,5 +1,5 @@
 * small output core in hierarchy, as the schematic has it
-.subckt amp inp inn out vbp vdd vss
+.subckt amp inp inn out n1 vbp vdd vss
 XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
 xm1p dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w = 12 l = 0.6
 + ad=1.74 as=1.74 pd=12.29 ps=12.29
@@ -21,7 +21,7 @@ xm6r out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 
 .ends replica
 
 .SUBCKT CORE vin out fbm inm fbr inr vbp vdd vss
-xmain vin inm out vbp vdd vss amp
+xmain vin inm out n1 vbp vdd vss amp
 xrep vin inr rout rn1 vbp vdd vss replica
 xrl rout vss vss sky130_fd_pr__res_high_po w=2.85 l=51.43
 xmc_0 out rn1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29

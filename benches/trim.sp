@@ -1,0 +1,100 @@
+* rdac8 trim: the search criterion through atest at every trim code, and atest's leakage
+.include $ROOT/analog/core.sp
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+
+* 20 uA bench current into the bias diode
+ib 0 ibias 20u
+xbias ibias vbp vbn vdd 0 bias
+
+* input through the ladder's Thevenin resistance
+vsrc src 0 0.4
+rsrc src vin 12k
+
+* trim bits and test gates through 1 kOhm, set by alter
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vat1 a1 0 0
+vat2 a2 0 0
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
+rt3 t3 trim3 1k
+rt4 t4 trim4 1k
+rat1 a1 at_n1 1k
+rat2 a2 at_dum 1k
+
+* The meter's 10 MOhm reads atest. For the leakage a source forces the pin instead, and the meter
+* and the source's 1 TOhm path swap values.
+.param rmeter=10meg rforce=1e12
+rmeter atest 0 {rmeter}
+vforce force 0 0
+rforce force atest {rforce}
+
+xcore vin out fbm fbm fbr fbr vbp vbn trim0 trim1 trim2 trim3 trim4 at_n1 at_dum atest vdd 0 core
+
+* load
+rload out mid 1k
+cload out 0 10p
+
+* starting points at mid-range, from the typical corner's operating point
+.nodeset v(out)=0.8 v(xcore.rout)=0.8 v(xcore.rn1)={vdd-1.08} v(xcore.n1)={vdd-1.13}
+.nodeset v(xcore.vdum)={vdd-1.13} v(vbn)=0.73 v(vbp)={vdd-1.13}
+
+.control
+set num_threads=1
+
+* criterion at every trim code: (n1 - vdum) at code 240 less that at code 16, read on atest
+let supply = 0
+op
+let const.supply = v(vdd)
+destroy
+echo "trim criterion" > trim_steps.txt
+let trim = 0
+let weight = 1
+let bit = 0
+let level = 0
+let n1_low = 0
+let n1_high = 0
+let criterion = 0
+while trim < 32
+  let bit = 0
+  let weight = 1
+  while bit < 5
+    let level = supply * (floor(trim / weight) - 2 * floor(trim / (2 * weight)))
+    alter vt$&bit dc = $&level
+    let bit = bit + 1
+    let weight = 2 * weight
+  end
+
+  alter vat1 dc = $&supply
+  alter vat2 dc = 0
+  dc vsrc 0.138125 0.671875 0.53375
+  let const.n1_low = v(atest)[0]
+  let const.n1_high = v(atest)[1]
+  destroy
+  alter vat1 dc = 0
+  alter vat2 dc = $&supply
+  dc vsrc 0.138125 0.671875 0.53375
+  let const.criterion = (n1_high - v(atest)[1]) - (n1_low - v(atest)[0])
+  destroy
+  echo "$&trim $&criterion" >> trim_steps.txt
+  let trim = trim + 1
+end
+
+* leakage into atest with both gates off, the pin forced to 0 V and to VDD
+alter vat2 dc = 0
+alterparam rmeter = 1e12
+alterparam rforce = 1m
+reset
+dc vforce 0 $&supply $&supply
+let leak_low_na = -i(vforce)[0] * 1e9
+let leak_high_na = -i(vforce)[1] * 1e9
+echo "atest_leak_low_na = $&leak_low_na"
+echo "atest_leak_high_na = $&leak_high_na"
+.endc
+.end
