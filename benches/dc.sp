@@ -53,6 +53,10 @@ cload out 0 10p
 .nodeset v(xcore.xmain.dp)={vdp} v(xcore.xmain.dn)={vdp} v(xcore.xrep.dp)={vdp} v(xcore.xrep.dn)={vdp}
 .nodeset v(vbn)={vbn} v(vbp)={vsupply-vsg}
 
+* Gains above 90 dB sit within the solver's tolerance at reltol 1e-4, where starting points move
+* them by up to 0.65 dB, and the search reads steps of about 2 mV on nodes near 0.67 V.
+.option reltol=1e-5
+
 * Bypass skips the model evaluation of a device whose voltages have not moved since the last
 * iteration. It moves the outputs by less than 0.1 uV.
 .option bypass=1
