@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 
-// Code register of rdac8. A write (we high at a rising clk edge) stores din in the
-// input register, and ldac high at a rising edge copies the input register to the
-// DAC register that drives d, so all eight ladder bits change on one edge. With we
-// and ldac high on the same edge, the DAC register takes the value written before
-// that edge. Reset is asserted asynchronously, released through two flops, and loads
-// 0x80 (mid-scale, 0.81 V at the output) into both registers.
+// Code and trim registers of rdac8. A write (we high at a rising clk edge) stores din in the input
+// register, and ldac copies the input register to the DAC register that drives d, so all eight ladder
+// bits change on one edge (with we and ldac on one edge, d takes the value from before the write). A
+// trim write (wtrim) stores trim from din[4:0] and the atest field from din[6:5] (01 n1, 10 vdum, 00
+// and 11 off) in a register of its own, which no code write touches. Reset is asserted asynchronously,
+// released through two flops, and loads code 0x80 (0.81 V at the output), trim code 15 and atest off.
 
 module rdac8_ctrl (
     input  logic       clk,
@@ -13,10 +13,15 @@ module rdac8_ctrl (
     input  logic [7:0] din,
     input  logic       we,
     input  logic       ldac,
-    output logic [7:0] d
+    input  logic       wtrim,
+    output logic [7:0] d,
+    output logic [4:0] trim,
+    output logic       at_n1,
+    output logic       at_dum
 );
 
     localparam logic [7:0] RESET_CODE = 8'h80;
+    localparam logic [4:0] RESET_TRIM = 5'd15;
 
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -46,6 +51,21 @@ module rdac8_ctrl (
             d <= RESET_CODE;
         else if (ldac)
             d <= input_reg;
+    end
+
+    // trim register
+    // The atest field is decoded ahead of the flops, so each test-gate enable comes straight from a
+    // flop and the two gates cannot both turn on for a moment while the field changes.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            trim <= RESET_TRIM;
+            at_n1 <= 1'b0;
+            at_dum <= 1'b0;
+        end else if (wtrim) begin
+            trim <= din[4:0];
+            at_n1 <= din[6:5] == 2'b01;
+            at_dum <= din[6:5] == 2'b10;
+        end
     end
 
 endmodule
