@@ -16,7 +16,7 @@ rrefl refl vrefl 1
 ib vdd ibias 20u
 
 * clock, reset, ramp sequencer and rdac8_ctrl in Icarus
-alogic null [d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic
+alogic null [d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d trim4_d trim3_d trim2_d trim1_d trim0_d at_n1_d at_dum_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/ramp.vvp"]
 
 * code bits through kit buffers to the pins
@@ -31,11 +31,24 @@ xbuf5 a5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
 xbuf6 a6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
 xbuf7 a7 0 0 vdd vdd d7 sky130_fd_sc_hd__buf_2
 
+* trim and test-gate enables, at their reset state, through the same bridge and buffers
+atrim [trim4_d trim3_d trim2_d trim1_d trim0_d at_n1_d at_dum_d] [t4 t3 t2 t1 t0 tn1 tdum] bit_bridge
+xbuftrim0 t0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbuftrim1 t1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuftrim2 t2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuftrim3 t3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuftrim4 t4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbufn1 tn1 0 0 vdd vdd at_n1 sky130_fd_sc_hd__buf_2
+xbufdum tdum 0 0 vdd vdd at_dum sky130_fd_sc_hd__buf_2
+
 * code that d must hold in each slot, 1 V a bit
 acode [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] [code7 code6 code5 code4 code3 code2 code1 code0] code_bridge
 .model code_bridge dac_bridge out_low=0 out_high=1
 
-xdac d0 d1 d2 d3 d4 d5 d6 d7 vrefh vrefl ibias out vdd 0 rdac8
+xdac d0 d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 at_n1 at_dum vrefh vrefl ibias out atest vdd 0 rdac8
+
+* atest is off in use, and 10 MOhm gives its node a dc path
+ratest atest 0 10meg
 
 * load
 rload out mid 1k

@@ -6,6 +6,9 @@ module dac_logic #(
     parameter bit RAMP = 1'b0
 ) (
     output logic [7:0] d,
+    output logic [4:0] trim,
+    output logic       at_n1,
+    output logic       at_dum,
     output logic [7:0] code
 );
 
@@ -42,13 +45,18 @@ module dac_logic #(
     // so code moves 1 ns after the clock edge, clear of d (one 0.1 ns flop delay after it).
     assign #1 code = slot_code;
 
+    // No trim write, so the trim and the test gates keep their reset state (code 15, atest off).
     rdac8_ctrl ctrl (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .din  (din),
-        .we   (we),
-        .ldac (ldac),
-        .d    (d)
+        .clk   (clk),
+        .rst_n (rst_n),
+        .din   (din),
+        .we    (we),
+        .ldac  (ldac),
+        .wtrim (1'b0),
+        .d     (d),
+        .trim  (trim),
+        .at_n1 (at_n1),
+        .at_dum(at_dum)
     );
 
 endmodule
