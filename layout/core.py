@@ -30,33 +30,69 @@ DUMMY_SINK = Mos("nfet_01v8", 0.5, 5.0, 4)
 SINK = Mos("nfet_01v8", 0.5, 5.0, 38)
 COUPLING = Mos("pfet_01v8", 0.5, 10.0, 48)
 REPLICA_OUTPUT = Mos("pfet_01v8", 0.5, 10.0, 48)
+TRIM_SWITCH_P = Mos("pfet_01v8", 0.15, 1.0, 1)
+TRIM_SWITCH_N = Mos("nfet_01v8", 0.15, 0.5, 1)
+INVERTER_P = Mos("pfet_01v8", 0.15, 1.0, 1)
+INVERTER_N = Mos("nfet_01v8", 0.15, 0.5, 1)
+TEST_GATE_P = Mos("pfet_01v8", 0.5, 1.0, 1)
+TEST_GATE_N = Mos("nfet_01v8", 0.5, 1.0, 1)
 MAIN_UNITS = 3
 COUPLING_UNITS = 3
 
 RESISTOR_WIDTH = 2.85
+TRIM_WIDTH = 0.35
 NULLING_LENGTH = 6.65
 REPLICA_NULLING_LENGTH = 20.0
 FEEDBACK_LENGTH = 86.55
 REPLICA_FEEDBACK_LENGTH = 86.55
-REPLICA_LOAD_LENGTH = 51.43
+REPLICA_LOAD_LENGTH = 62.995
+TRIM_LENGTH = 61.86
 MILLER_SIDE = 34.0
 REPLICA_MILLER_SIDE = 28.0
 
-# Resistor array from the top: label, length, left net, right net, replica.
-# Series joints (f1, f2, g1, g2) sit on the same side of both rows they join.
+# Replica load trim by bit: units in series and in parallel in each leg. Switch fingers double with the bit.
+TRIM_SERIES = (8, 4, 2, 1, 1)
+TRIM_PARALLEL = (1, 1, 1, 1, 2)
+TRIM_BITS = len(TRIM_SERIES)
+
+
+def trim_leg(bit, side):
+    """Rows of one trim leg, from the array's edge inward.
+
+    The rout end comes first and the switch end last, and the sides alternate so that the switch end is
+    always on the left, where the switches are.
+    """
+    end = f"t{bit}{side}"
+    series = TRIM_SERIES[bit]
+    rows = []
+    for unit in range(series):
+        near = "rout" if unit == 0 else f"{end}_{unit}"
+        far = end if unit == series - 1 else f"{end}_{unit + 1}"
+        left, right = (far, near) if (series - 1 - unit) % 2 == 0 else (near, far)
+        rows += [(f"Rt{bit}{side}", TRIM_WIDTH, TRIM_LENGTH, left, right, True)] * TRIM_PARALLEL[bit]
+    return rows
+
+
+# Resistor array from the top: label, width, length, left net, right net, replica. Every row is right-aligned.
+# The trim legs sit outside the replica load, the lower ones mirroring the upper, so a linear gradient
+# changes each pair's conductance only in second order. Series joints sit on the same side of both rows
+# they join; f1 and g2 are joined by right-hand tracks.
+TRIM_DUMMY = ("dummy", TRIM_WIDTH, TRIM_LENGTH, "vss", "vss", False)
 ARRAY = [
-    ("dummy", FEEDBACK_LENGTH, "vss", "vss", False),
-    ("Rlh", REPLICA_LOAD_LENGTH, "vdd", "rout", True),
-    ("Rf_r", REPLICA_FEEDBACK_LENGTH, "rout", "f1", True),
-    ("Rg_r", REPLICA_FEEDBACK_LENGTH, "g1", "fbr", True),
-    ("Rg_r", REPLICA_FEEDBACK_LENGTH, "g1", "g2", True),
-    ("Rf", FEEDBACK_LENGTH, "out", "fbm", False),
-    ("Rg", FEEDBACK_LENGTH, "vss", "fbm", False),
-    ("Rf_r", REPLICA_FEEDBACK_LENGTH, "f2", "f1", True),
-    ("Rf_r", REPLICA_FEEDBACK_LENGTH, "f2", "fbr", True),
-    ("Rg_r", REPLICA_FEEDBACK_LENGTH, "vss", "g2", True),
-    ("Rll", REPLICA_LOAD_LENGTH, "vss", "rout", True),
-    ("dummy", FEEDBACK_LENGTH, "vss", "vss", False),
+    TRIM_DUMMY,
+    *[row for bit in range(TRIM_BITS) for row in trim_leg(bit, "h")],
+    ("Rlh", RESISTOR_WIDTH, REPLICA_LOAD_LENGTH, "vdd", "rout", True),
+    ("Rf_r", RESISTOR_WIDTH, REPLICA_FEEDBACK_LENGTH, "rout", "f1", True),
+    ("Rg_r", RESISTOR_WIDTH, REPLICA_FEEDBACK_LENGTH, "g1", "fbr", True),
+    ("Rg_r", RESISTOR_WIDTH, REPLICA_FEEDBACK_LENGTH, "g1", "g2", True),
+    ("Rf", RESISTOR_WIDTH, FEEDBACK_LENGTH, "out", "fbm", False),
+    ("Rg", RESISTOR_WIDTH, FEEDBACK_LENGTH, "vss", "fbm", False),
+    ("Rf_r", RESISTOR_WIDTH, REPLICA_FEEDBACK_LENGTH, "f2", "f1", True),
+    ("Rf_r", RESISTOR_WIDTH, REPLICA_FEEDBACK_LENGTH, "f2", "fbr", True),
+    ("Rg_r", RESISTOR_WIDTH, REPLICA_FEEDBACK_LENGTH, "vss", "g2", True),
+    ("Rll", RESISTOR_WIDTH, REPLICA_LOAD_LENGTH, "vss", "rout", True),
+    *[row for bit in reversed(range(TRIM_BITS)) for row in reversed(trim_leg(bit, "l"))],
+    TRIM_DUMMY,
 ]
 
 # Miller row from the left: label, capacitor side, nulling resistor, first-stage node, output, replica
@@ -81,11 +117,18 @@ CHANNEL_GAP = 2.0
 RESISTOR_SPACE = 1.0
 MIM_SPACE = 2.4
 SECTION_GAP = 2.0
-PORTS = ["vin", "out", "fbm", "inm", "fbr", "inr", "vbp", "vbn", "vdd", "vss"]
+WELL_GAP = 4.0
+RAIL_SPACE = 0.4
+POCKET_GAP = 1.0
+END_CLEARANCE = 0.5
+SPINE_WIDTH = 0.5
+PORTS = ["vin", "out", "fbm", "inm", "fbr", "inr", "vbp", "vbn", "trim0", "trim1", "trim2", "trim3", "trim4",
+         "at_n1", "at_dum", "atest", "vdd", "vss"]
 
 # Channel trunks, outermost first
 TRUNKS = ["vss", "vdd", "out", "rout", "vbn", "vbp", "vin", "inm", "inr", "fbm", "fbr", "n1m", "rn1",
-          "vdum", "ma_m", "ma_r", "dp_m", "dn_m", "dp_r", "dn_r", "tail_m", "tail_r"]
+          "vdum", "ma_m", "ma_r", "dp_m", "dn_m", "dp_r", "dn_r", "tail_m", "tail_r",
+          *[f"trim{bit}" for bit in range(TRIM_BITS)], "at_n1", "at_dum", "atest", "at_n1b", "at_dumb"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "poly_res": (66, 13),
@@ -109,6 +152,7 @@ BAR_CONTACT = 250
 BAR_HIGH = 500
 STRIP = 260
 STUB_OFFSET = 400
+GATE_PAD = 135
 VIA_REACH = 160
 TAP_HEIGHT = 410
 TAP_CONTACT = 120
@@ -120,7 +164,7 @@ VIA = {"via1": (150, 170, 85), "via2": (200, 200, 85), "via3": (200, 200, 90)}
 PAD = 500
 HEAD = 2080
 SLOT = (190, 2000)
-SLOT_CENTRES = (-1065, -355, 355, 1065)
+SLOT_CENTRES = {RESISTOR_WIDTH: (-1065, -355, 355, 1065), TRIM_WIDTH: (0,)}
 RPM_ENCLOSURE = 200
 NPC_ENCLOSURE = 95
 RESISTOR_PSDM = 775
@@ -157,6 +201,16 @@ class Drawing:
     def text(self, layer, text, x, y):
         number, texttype = TEXT[layer]
         self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=texttype))
+
+
+class Mirrored:
+    """A drawing seen upside down: boxes are reflected about y = 0."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.drawing.box(layer, x0, -y1, x1, -y0)
 
 
 def fill(d, layer, x0, y0, x1, y1, size, pitch):
@@ -225,8 +279,10 @@ def mosfet(d, spec, x, y, fingers, source_end, drain_end, gate_end):
         d.box("poly", left, y - ENDCAP, left + length, top + BAR_HIGH)
         middle = left + length // 2
         d.box("licon", middle - 85, contact, middle + 85, contact + CONTACT)
-    d.box("poly", x + SD, top + BAR_LOW, right - SD, top + BAR_HIGH)
     first_gate, last_gate = x + SD + length // 2, right - SD - length // 2
+    # short gates get a wider bar so the end contacts keep their poly enclosure
+    d.box("poly", min(x + SD, first_gate - GATE_PAD), top + BAR_LOW, max(right - SD, last_gate + GATE_PAD),
+          top + BAR_HIGH)
     d.box("npc", first_gate - 185, contact - 100, last_gate + 185, contact + CONTACT + 100)
 
     # gate stub
@@ -254,12 +310,13 @@ def tap_strip(d, well, x0, x1, y):
     d.box("nsdm" if well == "n" else "psdm", x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, y + TAP_HEIGHT + IMPLANT)
 
 
-def resistor(d, x, y, length, vertical=False, implants=True):
-    """res_high_po, 2.85 um wide, body from (x, y) along x (along y if vertical).
+def resistor(d, x, y, length, vertical=False, implants=True, width=RESISTOR_WIDTH):
+    """res_high_po, 2.85 or 0.35 um wide, body from (x, y) along x (along y if vertical).
 
     Returns the met1 boxes of its heads, the one at (x, y) first.
     """
-    width, body = nm(RESISTOR_WIDTH), nm(length)
+    slots = SLOT_CENTRES[width]
+    width, body = nm(width), nm(length)
 
     def place(a0, b0, a1, b1):
         # a along the body, b across it
@@ -274,7 +331,7 @@ def resistor(d, x, y, length, vertical=False, implants=True):
     put("poly_res", 0, 0, body, width)
     heads = []
     for start, sign in ((0, -1), (body, 1)):
-        for centre in SLOT_CENTRES:
+        for centre in slots:
             middle = width // 2 + centre
             put("licon", start, middle - SLOT[0] // 2, start + sign * SLOT[1], middle + SLOT[0] // 2)
         outer = start + sign * HEAD
@@ -408,15 +465,72 @@ def rows():
     sink = single_family(Part("M8", SINK, MAIN_UNITS, "out", "vbn", "vss"),
                          Part("M8", SINK, 1, "rout", "vbn", "vss", True), "vss",
                          extras=[Part("Mds", DUMMY_SINK, 1, "vdum", "vbn", "vss", True)])
+
+    # test gates to atest and their inverters, at the channel end of the rows that hold n1 and vdum
+    test_p = [Island("Mg1p", TEST_GATE_P, 1, "n1m", "at_n1b", "atest"),
+              Island("Mg2p", TEST_GATE_P, 1, "vdum", "at_dumb", "atest"),
+              Island("Mi5p", INVERTER_P, 1, "at_n1b", "at_n1", "vdd"),
+              Island("Mi6p", INVERTER_P, 1, "at_dumb", "at_dum", "vdd")]
+    test_n = [Island("Mg1n", TEST_GATE_N, 1, "n1m", "at_n1", "atest"),
+              Island("Mg2n", TEST_GATE_N, 1, "vdum", "at_dum", "atest"),
+              Island("Mi5n", INVERTER_N, 1, "at_n1b", "at_n1", "vss"),
+              Island("Mi6n", INVERTER_N, 1, "at_dumb", "at_dum", "vss")]
+    test_nets = ["at_n1", "at_dum", "at_n1b", "at_dumb"]
     return [
         ("coupling", "n", "vdd", [coupling], ["out", "rout", "rn1"], []),
-        ("output", "n", "vdd", [output, pmos_mirror], ["out", "rout", "rn1", "n1m", "vdum", "ma_m", "ma_r"], []),
+        ("output", "n", "vdd", [test_p, output, pmos_mirror],
+         ["out", "rout", "rn1", "n1m", "vdum", "ma_m", "ma_r", *test_nets], ["atest"]),
         ("input", "n", "vdd", [tail, pair],
          ["tail_m", "tail_r", "vbp", "dp_m", "dn_m", "dp_r", "dn_r", "vin", "inm", "inr"], ["tail_m", "tail_r"]),
         ("load_p", "p", "vss", [load_p], ["dp_m", "ma_m", "dp_r", "ma_r"], []),
         ("load_n", "p", "vss", [load_n], ["dn_m", "n1m", "dn_r", "rn1"], []),
-        ("sink", "p", "vss", [sink], ["out", "rout", "vdum", "vbn"], []),
+        ("sink", "p", "vss", [test_n, sink], ["out", "rout", "vdum", "vbn", "n1m", *test_nets], ["atest"]),
     ]
+
+
+def trim_switches(side):
+    """Switch of each trim leg at its rail end: PMOS to vdd for the upper legs, NMOS to vss for the lower."""
+    spec, gate, source = ((TRIM_SWITCH_P, "trimb", "vdd") if side == "h" else (TRIM_SWITCH_N, "trim", "vss"))
+    return [Island(f"S{bit}{side}", spec, spec.fingers << bit, f"t{bit}{side}", f"{gate}{bit}", source, True)
+            for bit in range(TRIM_BITS)]
+
+
+def trim_inverters():
+    """trim to trimb for the PMOS switches: the PMOS halves first, so the well stays in one piece."""
+    halves = [(INVERTER_P, "p", "vdd"), (INVERTER_N, "n", "vss")]
+    return [Island(f"I{bit}{kind}", spec, spec.fingers, f"trimb{bit}", f"trim{bit}", rail, True)
+            for spec, kind, rail in halves for bit in range(TRIM_BITS)]
+
+
+def island_width(island):
+    return island.fingers * nm(island.spec.length) + (island.fingers + 1) * SD
+
+
+def placed_islands(islands):
+    """x of each island from 0, with a well gap where PMOS turns to NMOS; returns them and the last stub's edge."""
+    placed = []
+    x = 0
+    for index, island in enumerate(islands):
+        if index and island.spec.device[0] != islands[index - 1].spec.device[0]:
+            x += nm(WELL_GAP) - nm(ISLAND_GAP)
+        placed.append((x, island))
+        x += island_width(island) + nm(ISLAND_GAP)
+    return placed, x - nm(ISLAND_GAP) + STUB_OFFSET + STRIP // 2
+
+
+def pocket_levels(islands, rails, band):
+    """Depths from a pocket's outer edge: rails, lines of the band, the devices' outer edge and the row's depth."""
+    rail_u, track_u = {}, {}
+    u = 0
+    for net, _ in rails:
+        rail_u[net] = u
+        u += RAIL_HEIGHT + nm(RAIL_SPACE)
+    u += 500 - nm(RAIL_SPACE)
+    for net in band:
+        track_u[net] = u + track_width(net) // 2
+        u += track_width(net) + nm(TRACK_SPACE)
+    diff_u = u - nm(TRACK_SPACE) + 1000
+    return rail_u, track_u, diff_u, diff_u + max(nm(island.spec.finger) for island in islands)
 
 
 def track_width(net):
@@ -522,12 +636,37 @@ class Core:
         self.d.box("met2", min(head[0], x_end), y - 250, max(head[2], x_end), y + 250)
 
     def feedback_array(self, y):
-        """Both dividers and the replica load as one array of horizontal resistors; returns its top and right."""
+        """Dividers, replica load and trim legs as one array of horizontal resistors, with the trim switches
+        in the pockets left of the shorter rows at both ends; returns its top and right."""
         d = self.d
-        width = nm(RESISTOR_WIDTH)
-        pitch = width + nm(RESISTOR_SPACE)
         half = nm(SIGNAL_WIDTH) // 2
-        right_nets = list(dict.fromkeys(entry[3] for entry in ARRAY))
+        space = nm(RESISTOR_SPACE)
+        rows = list(reversed(ARRAY))
+        narrow = [entry[1] == TRIM_WIDTH for entry in rows]
+        pockets = {"lower": range(narrow.index(False)),
+                   "upper": range(len(rows) - narrow[::-1].index(False), len(rows))}
+        switches = {"lower": trim_switches("l"), "upper": trim_switches("h") + trim_inverters()}
+        rails = {"lower": [("vss", "p")], "upper": [("vss", "p"), ("vdd", "n")]}
+        bands = {"lower": [f"trim{bit}" for bit in range(TRIM_BITS)],
+                 "upper": [f"trim{bit}" for bit in range(TRIM_BITS)] + [f"trimb{bit}" for bit in range(TRIM_BITS)]}
+        ends = {island.drain for side in "hl" for island in trim_switches(side)}
+
+        # every row ends at the same x on the right; the pockets need room for their switches on the left
+        spine_x = max(placed_islands(switches[name])[1] for name in pockets) + nm(POCKET_GAP)
+        longest = max(nm(entry[2]) for entry in rows)
+        pocket_rows = min(nm(entry[2]) for entry in rows if entry[1] == TRIM_WIDTH)
+        body_right = max(HEAD + RESISTOR_PSDM + longest,
+                         spine_x + nm(SPINE_WIDTH) // 2 + nm(POCKET_GAP) + RESISTOR_PSDM + HEAD + pocket_rows)
+
+        def joined(side):
+            found = {}
+            for index, entry in enumerate(rows):
+                found.setdefault(entry[3 + side], []).append(index)
+            return {net for net, where in found.items()
+                    if net not in self.trunk_x and len(where) == 2 and where[1] - where[0] == 1}
+
+        joints = [joined(0), joined(1)]
+        right_nets = [net for net in dict.fromkeys(entry[4] for entry in ARRAY) if net not in joints[1]]
 
         # lines under the array for right-hand nets that leave it
         lines = {}
@@ -535,38 +674,52 @@ class Core:
         for net in (net for net in right_nets if net in self.trunk_x):
             lines[net] = level + track_width(net) // 2
             level += track_width(net) + nm(TRACK_SPACE)
-        bottom = level + RESISTOR_PSDM + 1000
-        body_x = HEAD + RESISTOR_PSDM
-        longest = max(nm(entry[1]) for entry in ARRAY)
         track_x = {}
-        x = body_x + longest + HEAD + 1500
+        x = body_right + HEAD + 1500
         for net in right_nets:
             track_x[net] = x
             x += nm(SIGNAL_WIDTH) + nm(TRUNK_SPACE)
 
-        # rows, bottom up
-        joints = {}
+        # rows, bottom up; the lower pocket's switch row must clear the lines under it
+        offsets = [0]
+        for entry in rows:
+            offsets.append(offsets[-1] + nm(entry[1]) + space)
+        depth = {name: pocket_levels(switches[name], rails[name], bands[name])[3] + nm(END_CLEARANCE)
+                 for name in pockets}
+        lowest_end = min(offsets[index] + nm(rows[index][1]) // 2 for index in pockets["lower"]
+                         if rows[index][3] in ends)
+        bottom = max(level + RESISTOR_PSDM + 1000, level + 500 + depth["lower"] - lowest_end)
+
+        heads = {}
         right_joins = {net: [] for net in right_nets}
-        for index, (label, length, left_net, right_net, replica) in enumerate(reversed(ARRAY)):
-            row_y = bottom + index * pitch
-            centre = row_y + width // 2
-            first, second = resistor(d, body_x, row_y, length, implants=False)
-            self.record("resistors", label, replica, (body_x - HEAD, row_y, body_x + nm(length) + HEAD, row_y + width))
-            if left_net in self.trunk_x:
+        for index, (label, width, length, left_net, right_net, replica) in enumerate(rows):
+            row_y = bottom + offsets[index]
+            centre = row_y + nm(width) // 2
+            body_x = body_right - nm(length)
+            first, second = resistor(d, body_x, row_y, length, implants=False, width=width)
+            self.record("resistors", label, replica, (body_x - HEAD, row_y, body_right + HEAD, row_y + nm(width)))
+            heads.setdefault((0, left_net), []).append((index, first))
+            heads.setdefault((1, right_net), []).append((index, second))
+            # in the pockets, leg ends, rout and the dummies' vss are wired with the switch rows below
+            pocketed = left_net in ends or (left_net in ("vss", "rout")
+                                            and any(index in members for members in pockets.values()))
+            if left_net in self.trunk_x and not pocketed:
                 self.head_stub(first, first[2], centre)
                 self.line(left_net, centre, first[0])
-            else:
-                joints.setdefault(left_net, []).append(first)
-            self.head_stub(second, track_x[right_net] + half, centre)
-            vias(d, "via2", track_x[right_net] - half, centre - 250, track_x[right_net] + half, centre + 250)
-            right_joins[right_net].append(centre)
-        top = bottom + len(ARRAY) * pitch - nm(RESISTOR_SPACE)
+            elif left_net not in joints[0] and not pocketed:
+                raise ValueError(f"left net {left_net} of {label} goes nowhere")
+            if right_net in right_nets:
+                self.head_stub(second, track_x[right_net] + half, centre)
+                vias(d, "via2", track_x[right_net] - half, centre - 250, track_x[right_net] + half, centre + 250)
+                right_joins[right_net].append(centre)
+        top = bottom + offsets[-1] - space
 
         # series joints of neighbouring rows, on met1
-        for net, heads in joints.items():
-            if len(heads) != 2 or abs(heads[0][1] - heads[1][1]) != pitch:
-                raise ValueError(f"joint {net} must join two neighbouring rows")
-            d.box("met1", heads[0][0], min(heads[0][1], heads[1][1]), heads[0][2], max(heads[0][3], heads[1][3]))
+        for side in (0, 1):
+            for net in joints[side]:
+                (_, one), (_, other) = heads[(side, net)]
+                d.box("met1", min(one[0], other[0]), min(one[1], other[1]), max(one[2], other[2]),
+                      max(one[3], other[3]))
 
         # right-hand tracks
         for net in right_nets:
@@ -576,9 +729,123 @@ class Core:
                 self.line(net, lines[net], track_x[net] + half)
                 vias(d, "via2", track_x[net] - half, lines[net] - 250, track_x[net] + half, lines[net] + 250)
 
-        for layer, margin in (("npc", NPC_ENCLOSURE), ("rpm", RPM_ENCLOSURE), ("psdm", RESISTOR_PSDM)):
-            d.box(layer, body_x - HEAD - margin, bottom - margin, body_x + longest + HEAD + margin, top + margin)
-        return top + RESISTOR_PSDM, x
+        # implants, one box a row reaching halfway into the gaps, so the rows share one shape
+        for index, (_, width, length, *_) in enumerate(rows):
+            row_y = bottom + offsets[index]
+            low = row_y - (space // 2 if index else 0)
+            high = row_y + nm(width) + (space // 2 if index < len(rows) - 1 else 0)
+            left = body_right - nm(length) - HEAD
+            for layer, margin in (("npc", NPC_ENCLOSURE), ("rpm", RPM_ENCLOSURE), ("psdm", RESISTOR_PSDM)):
+                d.box(layer, left - margin, low - (0 if index else margin), body_right + HEAD + margin,
+                      high + (0 if index < len(rows) - 1 else margin))
+
+        # trim switches in the pockets
+        array_top = top + RESISTOR_PSDM
+        for name, inward in (("lower", 1), ("upper", -1)):
+            members = pockets[name]
+            in_pocket = {net: [head for index, head in found if index in members]
+                         for (side, net), found in heads.items() if side == 0}
+            leg_ends = {net: ((found[0][1] + found[0][3]) // 2, found[0]) for net, found in in_pocket.items()
+                        if net in ends and found}
+            edge = bottom - RESISTOR_PSDM if inward > 0 else array_top
+            nearest = min(inward * (centre - edge) for centre, _ in leg_ends.values())
+            outer = edge - inward * max(0, depth[name] - nearest)
+            dummy = in_pocket["vss"][0]
+            reach = [(net, well, dummy[2] if net == "vss" else None) for net, well in rails[name]]
+            self.switch_row(name, outer, inward, switches[name], reach, bands[name], leg_ends)
+
+            # the dummy's left head joins the outermost rail, vss
+            d.box("met1", dummy[0], outer, dummy[2], dummy[1] if inward < 0 else dummy[3])
+            self.spine(spine_x, in_pocket["rout"], inward)
+            if name == "upper":
+                array_top = max(array_top, outer)
+        return array_top, x
+
+    def spine(self, x, heads, inward):
+        """met1 spine joining the rout heads on the pocket side, tied to the rout trunk at the innermost one."""
+        d = self.d
+        half = nm(SPINE_WIDTH) // 2
+        width = track_width("rout")
+        centres = sorted((head[1] + head[3]) // 2 for head in heads)
+        tie = centres[-1] if inward > 0 else centres[0]
+        d.box("met1", x - half, centres[0] - width // 2, x + half, centres[-1] + width // 2)
+        for head in heads:
+            d.box("met1", x, head[1], head[2], head[3])
+        self.line("rout", tie, x + half)
+        vias(d, "via1", x - half, tie - width // 2, x + half, tie + width // 2)
+
+    def switch_row(self, name, outer, inward, islands, rails, band, ends):
+        """Switches and inverters in a row along a pocket's outer edge, from x = 0.
+
+        From the edge inward: the rails with their taps, the lines of the band, then the devices with their
+        gates facing the band. Drains of nets in ends run inward to the leg's end row and across to its head.
+        inward is +1 for a pocket at the bottom of the array and -1 at the top.
+        """
+        d = self.d
+        frame = d if inward < 0 else Mirrored(d)
+        corner = -inward * outer
+
+        def real(u):
+            return outer + inward * u
+
+        def framed(u):
+            return corner - u
+
+        placed, _ = placed_islands(islands)
+        rail_u, track_u, diff_u, depth = pocket_levels(islands, [(net, well) for net, well, _ in rails], band)
+        for net, centre in ends.items():
+            if inward * (centre[0] - outer) < depth:
+                raise ValueError(f"{name} pocket: end row of {net} lies inside the switch row")
+
+        # rails and taps
+        for net, well, reach in rails:
+            users = [(x, island) for x, island in placed if island.source == net]
+            first, last = users[0][0], users[-1][0] + island_width(users[-1][1])
+            self.rail(net, min(real(rail_u[net]), real(rail_u[net] + RAIL_HEIGHT)), reach or last + 500)
+            tap_strip(frame, well, first - 500, last + 500, framed(rail_u[net] + RAIL_HEIGHT))
+            if well == "n":
+                low, high = real(rail_u[net]), real(diff_u + max(nm(island.spec.finger) for _, island in users)
+                                                    + NWELL_MARGIN)
+                d.box("nwell", first - 500 - NWELL_MARGIN, low, last + 500 + NWELL_MARGIN, high)
+
+        # devices
+        targets = {net: [] for net in band}
+        for x, island in placed:
+            width = nm(island.spec.finger)
+
+            def end(net):
+                if net in rail_u:
+                    return framed(rail_u[net])
+                if net in track_u:
+                    return framed(track_u[net]) + VIA_REACH
+                return framed(inward * (ends[net][0] - outer)) - VIA_REACH
+
+            strips, stub, right = mosfet(frame, island.spec, x, framed(diff_u + width), island.fingers,
+                                         end(island.source), end(island.drain), end(island.gate))
+            low, high = sorted((real(diff_u), real(diff_u + width)))
+            self.record("devices", island.label, True, (x, low, right, high), row=name, dummy=False)
+            for terminal, net in (("source", island.source), ("drain", island.drain)):
+                if net in targets:
+                    targets[net] += strips[terminal]
+            if island.gate in targets:
+                targets[island.gate].append(stub)
+            if island.drain in ends:
+                centre, head = ends[island.drain]
+                for strip in strips["drain"]:
+                    d.box("via1", strip - 75, centre - 75, strip + 75, centre + 75)
+                self.head_stub(head, strips["drain"][0] - 250, centre)
+
+        # lines of the band, from the trunk or between the devices they join
+        for net in band:
+            centre = real(track_u[net])
+            for strip in targets[net]:
+                d.box("via1", strip - 75, centre - 75, strip + 75, centre + 75)
+            if net in self.trunk_x:
+                self.line(net, centre, max(targets[net]) + 300)
+            else:
+                width = track_width(net)
+                d.box("met2", min(targets[net]) - 300, centre - width // 2, max(targets[net]) + 300,
+                      centre + width // 2)
 
     def miller_row(self, y):
         """Miller capacitors in a row, each with its nulling resistor above it; returns the top and right."""
