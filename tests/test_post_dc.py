@@ -316,6 +316,36 @@ def test_search_criterion_that_does_not_follow_its_readings_fails(tmp_path):
         dc.search(tmp_path / dc.SEARCH_FILE)
 
 
+def test_search_criterion_follows_readings_above_one_volt(tmp_path):
+    # n1 near 1.7 V on a die whose criterion stays far above the target at every code: six
+    # digits carry 5 uV there, and the search ends on code 0
+    lines = [SEARCH_HEADER,
+             "16 0.562082 0.665071 1.69825 0.660907 1.14034",
+             "8 0.563242 0.665102 1.67584 0.661007 1.11669",
+             "4 0.565565 0.665109 1.659 0.661058 1.09749",
+             "2 0.566827 0.665111 1.64755 0.661084 1.08476",
+             "1 0.567472 0.665113 1.6405 0.661096 1.07704",
+             "0 0.568123 0.665114 1.63205 0.661109 1.06793"]
+    (tmp_path / dc.SEARCH_FILE).write_text("\n".join(lines) + "\n")
+    assert dc.search(tmp_path / dc.SEARCH_FILE) == (0, pytest.approx(1.06793))
+
+
+def test_search_criterion_off_by_50_uv_fails(tmp_path):
+    write_search(tmp_path, linear_search(9.7))
+    lines = (tmp_path / dc.SEARCH_FILE).read_text().splitlines()
+    words = lines[2].split()
+    words[-1] = f"{float(words[-1]) + 50e-6:.6g}"
+    lines[2] = " ".join(words)
+    (tmp_path / dc.SEARCH_FILE).write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit, match="does not follow"):
+        dc.search(tmp_path / dc.SEARCH_FILE)
+
+
+def test_printed_rounding_is_half_the_sixth_digit():
+    assert dc.printed_rounding(np.array([1.69825, 0.562082, -0.00123456])) == pytest.approx(
+        [5e-6, 5e-7, 5e-9])
+
+
 def test_missing_or_garbled_search_fails(tmp_path):
     with pytest.raises(SystemExit):
         dc.search(tmp_path / dc.SEARCH_FILE)

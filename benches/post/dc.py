@@ -86,6 +86,12 @@ def offset_at_mid(vin, out, difference):
     return np.interp(OUT_MID, rising, difference[mask])
 
 
+def printed_rounding(values):
+    """Largest rounding error of each value as printed with six significant digits."""
+    magnitude = np.floor(np.log10(np.maximum(np.abs(values), 1e-30)))
+    return 0.5 * 10.0 ** (magnitude - 5)
+
+
 def search(path):
     """Trim code that the deck's search chose, and its criterion, checked against the readings.
 
@@ -100,8 +106,9 @@ def search(path):
     if len(set(codes)) != len(codes):
         raise SystemExit(f"dc: a trim code is measured twice in {path}")
     recomputed = (rows[:, 3] - rows[:, 4]) - (rows[:, 1] - rows[:, 2])
-    # echo prints six digits, so the readings carry up to 1 uV of rounding each
-    if not np.allclose(recomputed, rows[:, 5], rtol=0, atol=3e-6):
+    # echo prints six significant digits, so each value carries up to half a unit in its sixth
+    # digit: 0.5 uV at 0.6 V, 5 uV where n1 sits above 1 V on a die that the trim cannot null
+    if not np.all(np.abs(recomputed - rows[:, 5]) <= printed_rounding(rows[:, 1:6]).sum(axis=1)):
         raise SystemExit(f"dc: a criterion does not follow from its readings in {path}")
     criterion = dict(zip(codes.astype(int), rows[:, 5]))
 
