@@ -82,12 +82,24 @@ compose weights values 16 8 4 2 1
 let code_found = 0
 let trial = 0
 let step = 0
-let select = 1
 let n1_low = 0
 let n1_high = 0
 let dum_low = 0
 let dum_high = 0
 let value = 0
+* Each reading is one point, solved from starting points at its own output (block 0.276 for code 16,
+* 4.724 for code 240), in 12 to 14 iterations where a two-point sweep from one block takes about 500.
+* n1 is read first; alter then moves the gate drive to at_dum for vdum at the same starting points,
+* since a reset costs about three times the reading.
+let search_inputs = vector(2)
+compose search_inputs values 0.138125 0.671875
+let search_blocks = (search_inputs - 0.105) / 0.12
+let readings = vector(4)
+let point = 0
+let start = 0
+let level = 0
+let supply_level = 0
+let first = 0
 echo "trim n1_16 vdum_16 n1_240 vdum_240 criterion" > trim_search.txt
 if search = 0
   let step = 7
@@ -107,28 +119,39 @@ while step < 7
     end
   end
   if measured[trial] = 0
-    let select = 1
-    while select < 3
+    let point = 0
+    while point < 2
       alterparam trim = $&trial
-      alterparam select = $&select
+      alterparam select = 1
+      let start = search_blocks[point]
+      alterparam block = $&start
       reset
 * settings: search temperature
-      save v(atest)
-      dc vsrc 0.138125 0.671875 0.53375
-      if length(v(atest)) <> 2
+      save v(atest) v(sup)
+      let first = search_inputs[point]
+      dc vsrc $&first $&first 1
+      if length(v(atest)) <> 1
         echo "dc: the search at trim $&trial gave $&length(v(atest)) points"
         quit 1
       end
-      if select = 1
-        let const.n1_low = v(atest)[0]
-        let const.n1_high = v(atest)[1]
-      else
-        let const.dum_low = v(atest)[0]
-        let const.dum_high = v(atest)[1]
-      end
+      let const.readings[point] = v(atest)
+      let const.level = v(sup)
       destroy
-      let select = select + 1
+      alter vat1 dc = 0
+      alter vat2 dc = $&level
+      dc vsrc $&first $&first 1
+      if length(v(atest)) <> 1
+        echo "dc: the search at trim $&trial gave $&length(v(atest)) points"
+        quit 1
+      end
+      let const.readings[point + 2] = v(atest)
+      destroy
+      let point = point + 1
     end
+    let n1_low = readings[0]
+    let n1_high = readings[1]
+    let dum_low = readings[2]
+    let dum_high = readings[3]
     let value = (n1_high - dum_high) - (n1_low - dum_low)
     let criterion[trial] = value
     let measured[trial] = 1
@@ -152,40 +175,54 @@ if search = 1
 end
 echo "trim_code = $&code_found"
 
-* Sweeps at the corner, first at the searched code with the device quantities, then at the reset
-* code 15. Node voltages on a fine sweep, 0.05 V to 0.76 V in 10 mV steps, and device quantities on
-* a coarse one, 0.1 V to 0.71 V in 61 mV steps. Each coarse point is solved in the block nearest to
-* it and appended to the device table.
+* Sweeps at the corner, at the searched code with the device quantities and then at the reset code
+* 15. Node voltages on a fine sweep, 0.05 V to 0.76 V in 10 mV steps, and device quantities on a
+* coarse one, 0.1 V to 0.71 V in 61 mV steps. Each block is solved from starting points at its own
+* output, first at the searched code, then at the coarse points that lie in it, appended to the
+* device table, and then, with alter setting the trim drive to the reset code, at the reset code
+* from the same starting points: a reset costs about half a fine sweep.
 * settings: corner
 alterparam select = 0
-let inputs = vector(72)
-let outputs = vector(72)
-let differences = vector(72)
-let replica_outputs = vector(72)
-let replica_differences = vector(72)
+let inputs = vector(144)
+let outputs = vector(144)
+let differences = vector(144)
+let replica_outputs = vector(144)
+let replica_differences = vector(144)
 let device_first = vector(6)
 let device_last = vector(6)
 compose device_first values 0.1 0.222 0.344 0.466 0.527 0.649
 compose device_last values 0.161 0.283 0.405 0.466 0.588 0.71
-let sweep_code = code_found
+let reset_code = 15
 let pass = 0
 let block = 0
 let first = 0
 let last = 0
 let index = 0
+let bit = 0
+let weight = 1
 unset appendwrite
-while pass < passes
-  alterparam trim = $&sweep_code
-  let block = 0
-  while block < 6
-    alterparam block = $&block
-    reset
+while block < 6
+  alterparam trim = $&code_found
+  alterparam block = $&block
+  reset
 * settings: corner temperature
 
-    * after the reset, which drops the saves
-    save v(vin) v(out) v(fbm) v(fbr) v(xcore.rout)
-    let first = 0.05 + 0.12 * block
-    let last = first + 0.115
+  * after the reset, which drops the saves
+  save v(vin) v(out) v(fbm) v(fbr) v(xcore.rout) v(sup)
+  let first = 0.05 + 0.12 * block
+  let last = first + 0.115
+  let pass = 0
+  while pass < passes
+    if pass = 1
+      let bit = 0
+      let weight = 1
+      while bit < 5
+        let level = supply_level * (floor(reset_code / weight) - 2 * floor(reset_code / (2 * weight)))
+        alter vt$&bit dc = $&level
+        let bit = bit + 1
+        let weight = 2 * weight
+      end
+    end
     dc vsrc $&first $&last 0.01
     if length(v(out)) <> 12
       echo "dc: block $&block gave $&length(v(out)) points"
@@ -193,7 +230,7 @@ while pass < passes
     end
     let step = 0
     while step < 12
-      let index = 12 * block + step
+      let index = 72 * pass + 12 * block + step
       let const.inputs[index] = v(vin)[step]
       let const.outputs[index] = v(out)[step]
       let const.differences[index] = v(vin)[step] - v(fbm)[step]
@@ -201,6 +238,7 @@ while pass < passes
       let const.replica_differences[index] = v(vin)[step] - v(fbr)[step]
       let step = step + 1
     end
+    let const.supply_level = v(sup)[0]
     destroy
 
     if pass = 0
@@ -212,29 +250,34 @@ while pass < passes
       destroy
       set appendwrite
       unset wr_vecnames
+      let first = 0.05 + 0.12 * block
+      let last = first + 0.115
     end
-    let block = block + 1
+    let pass = pass + 1
   end
-  unset appendwrite
-  set wr_vecnames
-
-  setplot new
-  let source = 0.05 + 0.01 * vector(72)
-  let vin = const.inputs
-  let out = const.outputs
-  let vid = const.differences
-  let rout = const.replica_outputs
-  let vidr = const.replica_differences
-  setscale source
-  if pass = 0
-    wrdata dc.txt vin out vid rout vidr
-  else
-    wrdata dc_untrimmed.txt vin out vid rout vidr
-  end
-  destroy
-  setplot const
-  let sweep_code = 15
-  let pass = pass + 1
+  let block = block + 1
 end
+unset appendwrite
+set wr_vecnames
+
+setplot new
+let source = 0.05 + 0.01 * vector(72)
+let vin = const.inputs[0,71]
+let out = const.outputs[0,71]
+let vid = const.differences[0,71]
+let rout = const.replica_outputs[0,71]
+let vidr = const.replica_differences[0,71]
+setscale source
+wrdata dc.txt vin out vid rout vidr
+if passes > 1
+  let vin = const.inputs[72,143]
+  let out = const.outputs[72,143]
+  let vid = const.differences[72,143]
+  let rout = const.replica_outputs[72,143]
+  let vidr = const.replica_differences[72,143]
+  wrdata dc_untrimmed.txt vin out vid rout vidr
+end
+destroy
+setplot const
 .endc
 .end

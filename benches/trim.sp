@@ -41,53 +41,80 @@ xcore vin out fbm fbm fbr fbr vbp vbn trim0 trim1 trim2 trim3 trim4 at_n1 at_dum
 rload out mid 1k
 cload out 0 10p
 
-* starting points at mid-range, from the typical corner's operating point
-.nodeset v(out)=0.8 v(xcore.rout)=0.8 v(xcore.rn1)={vdd-1.08} v(xcore.n1)={vdd-1.13}
+* starting points from the typical corner's operating point, the outputs at vstart: mid-range for
+* the leakage, and each reading's own output for the criterion
+.param vstart=0.8
+.nodeset v(out)={vstart} v(xcore.rout)={vstart} v(xcore.rn1)={vdd-1.08} v(xcore.n1)={vdd-1.13}
 .nodeset v(xcore.vdum)={vdd-1.13} v(vbn)=0.73 v(vbp)={vdd-1.13}
 
 .control
 set num_threads=1
 
-* criterion at every trim code: (n1 - vdum) at code 240 less that at code 16, read on atest
+* criterion at every trim code: (n1 - vdum) at code 240 less that at code 16, read on atest. Each
+* reading is one point solved from starting points at its own output (0.276 V at code 16, 1.344 V
+* at code 240), in about 13 iterations where a two-point sweep from mid-range takes about 500, so
+* the readings run code by code under one reset for each of the two outputs; alter sets the trim
+* drive and the test gates, and a reset would undo it.
 let supply = 0
 op
 let const.supply = v(vdd)
 destroy
-echo "trim criterion" > trim_steps.txt
+let inputs = vector(2)
+compose inputs values 0.138125 0.671875
+let starts = vector(2)
+compose starts values 0.27625 1.34375
+let readings = vector(128)
+let point = 0
 let trim = 0
 let weight = 1
 let bit = 0
 let level = 0
-let n1_low = 0
-let n1_high = 0
+let input = 0
+let start = 0
 let criterion = 0
-while trim < 32
-  let bit = 0
-  let weight = 1
-  while bit < 5
-    let level = supply * (floor(trim / weight) - 2 * floor(trim / (2 * weight)))
-    alter vt$&bit dc = $&level
-    let bit = bit + 1
-    let weight = 2 * weight
+while point < 2
+  let start = starts[point]
+  alterparam vstart = $&start
+  reset
+  let input = inputs[point]
+  let trim = 0
+  while trim < 32
+    let bit = 0
+    let weight = 1
+    while bit < 5
+      let level = supply * (floor(trim / weight) - 2 * floor(trim / (2 * weight)))
+      alter vt$&bit dc = $&level
+      let bit = bit + 1
+      let weight = 2 * weight
+    end
+    alter vat1 dc = $&supply
+    alter vat2 dc = 0
+    dc vsrc $&input $&input 1
+    if length(v(atest)) <> 1
+      echo "trim: the reading at trim $&trim gave $&length(v(atest)) points"
+      quit 1
+    end
+    let const.readings[4 * trim + point] = v(atest)
+    destroy
+    alter vat1 dc = 0
+    alter vat2 dc = $&supply
+    dc vsrc $&input $&input 1
+    let const.readings[4 * trim + point + 2] = v(atest)
+    destroy
+    let trim = trim + 1
   end
-
-  alter vat1 dc = $&supply
-  alter vat2 dc = 0
-  dc vsrc 0.138125 0.671875 0.53375
-  let const.n1_low = v(atest)[0]
-  let const.n1_high = v(atest)[1]
-  destroy
-  alter vat1 dc = 0
-  alter vat2 dc = $&supply
-  dc vsrc 0.138125 0.671875 0.53375
-  let const.criterion = (n1_high - v(atest)[1]) - (n1_low - v(atest)[0])
-  destroy
+  let point = point + 1
+end
+echo "trim criterion" > trim_steps.txt
+let trim = 0
+while trim < 32
+  let criterion = (readings[4 * trim + 1] - readings[4 * trim + 3]) - (readings[4 * trim] - readings[4 * trim + 2])
   echo "$&trim $&criterion" >> trim_steps.txt
   let trim = trim + 1
 end
 
-* leakage into atest with both gates off, the pin forced to 0 V and to VDD
-alter vat2 dc = 0
+* leakage into atest with both gates off, the pin forced to 0 V and to VDD, from mid-range
+alterparam vstart = 0.8
 alterparam rmeter = 1e12
 alterparam rforce = 1m
 reset
