@@ -11,7 +11,7 @@ xbias ibias vbp vbn vdd 0 bias
 vsrc src 0 dc 0.4 ac 1 pulse(0.1 0.71 1u 2n 2n 1u 2u)
 rsrc src vin 12k
 
-xamp vin inm out vbp vbn vdd 0 amp_main
+xamp vin inm out n1 vbp vbn vdd 0 amp_main
 xfb out inm 0 fb_main
 
 * load
