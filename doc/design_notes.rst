@@ -459,6 +459,54 @@ Amplifier deck stepped as the ladder steps
    ss_lv_hot_rhigh with one other run beside it, and 4.4 to 5.6 minutes
    with six runs at once on a loaded machine.
 
+Gain trim
+---------
+
+The figures of the first entry come from ``signoff sim
+signoff/rdac8.toml dc --schematic`` at ff_hot and ss_cold with 30
+mismatch samples, on 2026-12-25, with the output core from its
+schematic; the others name their own runs.
+
+The search's code was best at 27 C and not at the corners
+   With the search aimed at the null of its criterion, the trimmed gain at
+   ff_hot was 73.85 dB at worst (sample 20, code 3), under the stretch
+   row's 74 dB, and at ss_cold 76.58 dB (sample 11). Sweeps of the same
+   dies at fixed codes showed the cause. At 27 C the null is the best
+   code (91.7 dB at code 3 on the nominal fast die), but at 85 C the best
+   code on sample 20 is about 10 (79.8 dB), seven steps higher, and at
+   -40 C on the slow die it is about two steps lower. Only about 2.7 steps
+   of the hot move come from the poly's temperature coefficient (the
+   replica leg rises by 3.3 % from 27 C to 85 C at ff with res low), and
+   the supply does not move it (code 3 was best at 27 C on 1.8 V and on
+   1.98 V). Moving the criterion's codes from 16 and 240 to 4 and 252
+   found the same codes on the same dies. The search now aims one step
+   (2 mV of the criterion) above the null, which centres the code over
+   the temperature range. The same runs give 75.04 dB at ff_hot (sample
+   20) and 75.40 dB at ss_cold (sample 11).
+
+The stretch row still missed on the extracted core
+   ``signoff sim signoff/rdac8.toml dc --corner ss_cold`` and ``--corner
+   ff_hot`` on the extracted core (30 samples, commit c1de239) gave
+   73.34 dB at ss_cold (sample 7, code 25) and 73.51 dB at ff_hot
+   (sample 28, code 3). Sweeps of those dies at fixed codes, from the
+   same decks with the search left out, showed three causes. Sample 7's
+   best code at -40 C is 15 (92.5 dB), five steps below its best code at
+   27 C (about 20.5), and its criterion's null at 27 C lies 3.5 steps
+   above that best code (24.2), since the input pair's common-mode error
+   moves the input difference and not n1. Sample 28's best code at
+   85 C and 1.98 V is about 10 and gives only 76.5 dB. On the nominal
+   slow die the best code moves from about 27 at 27 C to 23 at -40 C.
+   A code set once at 27 C from what the pins show cannot follow these
+   moves, and the row stays open with the three attempts recorded.
+
+A dc bench that first found the wrong die
+   Sweeps of single dies run by hand, outside signoff, gave other
+   figures than signoff's runs of the same decks (sample 7 at code 25:
+   88.4 dB against 73.3 dB). Without signoff's start-up file, which sets
+   ngspice's compatibility mode, the same seed drew other mismatch
+   values. The hand runs now use the same start-up lines, and they agree
+   with signoff's runs to the printed digits.
+
 Bench run times
 ---------------
 
@@ -474,6 +522,28 @@ settling, 0.01 LSB for codes and ramp, 1 point for settle_error_pct and
 from GNU time. The runs before the change shared the machine with up to
 twenty others, so their costs read high, and the costs that CI measures
 are in the README's profile table.
+
+Trim search read two-point sweeps
+   The dc bench's search read n1 and vdum at codes 16 and 240 as one
+   two-point sweep from starting points at the low end of the range, so
+   the point at code 240 fell back on gmin stepping (about 500
+   iterations against 13), and each of its 26 resets cost about 0.4 s.
+   Each reading is now one point from starting points at its own output,
+   vdum is read after n1 with alter moving the test gate, and the reset
+   code's sweep runs in the same block as the searched code's, with the
+   trim drive set by alter, so a run has 16 resets. The trim bench reads
+   all 32 codes under one reset for each of the two outputs. KLU solves
+   each iteration of the extracted core 3.7 times faster than the sparse
+   solver and now runs the dc, trim and stb decks; it gave the same
+   figures to five or six digits at tt, and it is slower on the iq
+   transient (40 s against 32 s) and runs no noise analysis, so the
+   other decks keep the sparse solver. A dc run costs 18 s at ss_cold
+   (560 s of user plus system time for 31 runs, against 936 s before),
+   and the trim run 15 s at tt against 97 s. The dc figures at tt were
+   the same to the printed digits, and at ss_cold the worst gain and
+   sample stayed at 73.34 dB, sample 7. The trim deck before the change
+   ran on the extracted core only with the reversed-pairs fault planted;
+   at code 0, which the fault leaves alone, both decks read -31.83 mV.
 
 Settle deck stepped 0.2 ns over 4 us
    The settle deck's 0.2 ns print step also capped the time step over

@@ -6,8 +6,10 @@ only the specification and the plan. They worked concrete cases through it
 by hand, with no simulation, and reported the faults that they could show.
 A second reading of the plan added row 10. Rows 11 to 16 come from a
 review of the first circuit, which read its netlists and waveforms and ran
-it once more at the crossings of the specification's ranges. The table
-keeps each failing case, how it was fixed and which run now shows it.
+it once more at the crossings of the specification's ranges. Rows 20 to
+24 come from a review of the plan for the gain trim, which worked its
+cases by hand. The table keeps each failing case, how it was fixed and
+which run now shows it.
 Figures in rows 1 to 10 come from the schematic. Those in rows 11 to 16
 come from ``signoff run signoff/rdac8.toml`` of 2026-12-25, with the
 output core extracted (capacitance only) and the ladder, switches and bias
@@ -186,3 +188,57 @@ configuration (ff_lv_hot_rlow is ff, 1.62 V, 85 C with res and cap low).
      - Rows ``review_mc_current`` and ``review_m6r_current`` at every
        corner and crossing under 30 samples: 0.322 mA and 0.107 mA worst
        (ff_hv_cold_rlow, sample 16).
+   * - 20
+     - A trim of the coupling ratio (switched groups of Mc) shares rn1, so
+       Mc carries k/k0 times its current at every output and M6 loses or
+       gains the difference. At code 31 on ff, 1.98 V, -40 C with res low
+       and DAC code 255, M6 falls to about 0.04 mA.
+     - high
+     - The trim acts on the replica load's conductance instead: a base
+       pair of legs at 0.82 of the target and five binary-weighted pairs
+       of 1.2 % steps, each leg returned to its own rail through a switch
+       at the rail end. Equal legs to each rail carry no current at
+       mid-supply, so a step changes the slope of the replica's current
+       and leaves the output stages' bias alone.
+     - Rows ``review_m6_saturation`` and the dc device rows at the
+       searched code, ``phase_margin_trim_ends`` and
+       ``replica_phase_margin_trim_ends`` at trim codes 0 and 31,
+       ``trim_monotonic`` and ``trim_step_max`` at tt.
+   * - 21
+     - Wafer test at 27 C and 1.8 V: n1 sits at VDD less a V_SG, and the
+       supply current rises by about 1.3 mA from code 16 to 240, so 1 to
+       2 Ohm of probe and pad move a reading of n1 against ground by about
+       a trim step.
+     - medium
+     - atest reaches n1 or vdum through one of two transmission gates, and
+       the tester reads n1 - vdum at both codes, so the drop cancels.
+     - The dc bench's search, which runs through 2 Ohm of supply
+       resistance with a 10 MOhm meter on atest, and the gain rows at the
+       code it finds.
+   * - 22
+     - The search adds about twelve operating points at 27 C to runs whose
+       corner lies 58 to 67 K away. Starting points for the corner's
+       temperature fall back on gmin stepping there.
+     - medium
+     - The search gets its own starting points for 27 C and 1.8 V inside
+       the run's deck, each reading starts from points at its own output,
+       and the bench's cost is timed at ss_cold.
+     - The README's profile table and ``.ci/run`` within its budget.
+   * - 23
+     - With pd, atest and trim in one register, a driver that enters and
+       leaves power-down with 0x01 and 0x00 also sets the trim to 0.
+     - low
+     - A trim register of its own, written by wtrim (trim[4:0] from
+       din[4:0], the atest field from din[6:5]).
+     - The register's self-checking testbench (trim writes alone and on
+       the edges of we and ldac, reset). Power-down is not built yet, so
+       the case of a power-down write leaving the trim as it was is
+       covered once a control write exists.
+   * - 24
+     - Code 16 gave 1.02 of the replica load's first conductance, which
+       costs about 1 dB where the untrimmed gain is lowest (res low).
+     - low
+     - The reset code 15 gives the first design's conductance, so the
+       untrimmed part is that design.
+     - Row ``gain_untrimmed`` at every corner and crossing under 30
+       samples.
