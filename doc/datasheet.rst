@@ -52,9 +52,19 @@ Pins
    * - d0 to d7
      - input
      - code, CMOS levels, d7 the MSB, from rdac8_ctrl
+   * - trim0 to trim4
+     - input
+     - replica-load trim code, CMOS levels, trim4 the MSB, from rdac8_ctrl
+   * - at_n1, at_dum
+     - input
+     - test gates, CMOS levels, from rdac8_ctrl: high puts n1 (at_n1) or
+       vdum (at_dum) on atest
    * - out
      - output
      - DAC output
+   * - atest
+     - analog output
+     - n1 or vdum for the trim at test; high impedance with both gates off
 
 The code register rdac8_ctrl is a separate RTL block with its own pins.
 
@@ -80,9 +90,18 @@ The code register rdac8_ctrl is a separate RTL block with its own pins.
    * - ldac
      - input
      - load of the DAC register from the input register
+   * - wtrim
+     - input
+     - write enable for the trim register
    * - d[7:0]
      - output
      - code to the DAC (pins d0 to d7)
+   * - trim[4:0]
+     - output
+     - trim code to the DAC (pins trim0 to trim4)
+   * - at_n1, at_dum
+     - output
+     - test gates to the DAC, from the trim register's atest field
 
 Operating conditions
 --------------------
@@ -147,10 +166,11 @@ and ``gain_error_pct``).
 Code register timing
 --------------------
 
-rdac8_ctrl holds two 8-bit registers. A write stores din in the input
-register, and a load copies the input register to the DAC register that
-drives d[7:0]. All eight bits of the ladder therefore change on one clock
-edge.
+rdac8_ctrl holds two 8-bit code registers and a trim register. A write
+stores din in the input register, and a load copies the input register to
+the DAC register that drives d[7:0]. All eight bits of the ladder therefore
+change on one clock edge. A trim write stores the trim code and the atest
+field, and no other write touches them.
 
 .. list-table::
    :header-rows: 1
@@ -168,10 +188,15 @@ edge.
    * - ldac
      - every rising edge of clk
      - high: the DAC register (d[7:0]) takes the input register
+   * - wtrim
+     - every rising edge of clk
+     - high: trim[4:0] takes din[4:0] and the atest field takes din[6:5]
+       (00 off, 01 n1, 10 vdum, 11 off)
    * - rst_n
      - asserted at once, released on clk
-     - low: both registers hold 0x80. After rst_n rises, the registers
-       first respond to we and ldac on the third rising edge of clk.
+     - low: both code registers hold 0x80, the trim register holds 15 with
+       atest off. After rst_n rises, the registers first respond to we,
+       ldac and wtrim on the third rising edge of clk.
 
 With we and ldac high on the same edge, the DAC register takes the value
 written before that edge, so a new code needs its write on one edge and
@@ -184,6 +209,104 @@ routed netlist from the flow, run with the PDK's functional cell models in
 Icarus through ngspice's co-simulation at 8 MHz, four cycles per 500 ns
 slot. Each bit reaches its switch through a transistor-level buffer of the
 PDK's standard cells (sky130_fd_sc_hd__buf_2).
+
+Trim
+----
+
+The enhancement rests on three times the replica's output current matching
+the load's, and the replica load is poly while the load is an external
+1 kOhm, so their ratio follows the resistor corner. The replica load is
+therefore trimmed once, at test: a base pair of legs at 0.82 of its target
+conductance and five binary-weighted pairs in steps of 1.2 %, so the codes 0
+to 31 span 0.82 to 1.19 of the target. Reset loads code 15, which gives the
+untrimmed design's conductance.
+
+The trim register of rdac8_ctrl holds the code (trim[4:0], pins trim0 to
+trim4) and the atest field, which connects the analog test pin atest to n1,
+the gate of the fixed output device M6 (01), to vdum, the matching gate of
+the replica's dummy device (10), or to neither (00 and 11, the pin high
+impedance). A clock edge with wtrim high writes both from din[6:0] (see
+"Code register timing"); no other write touches them.
+
+Procedure at test, at 27 C and 1.8 V, with the references, the 20 uA bias
+current and the 1 kOhm load to VDD/2 in place, and a voltmeter of at least
+10 MOhm on atest:
+
+1. For a trial trim code T, write T with the atest field at 01 (n1), write
+   and load DAC code 16, read atest (n1 at 16), then code 240 (n1 at 240).
+2. Write T with the atest field at 10 (vdum) and read atest at DAC codes 16
+   and 240 again (vdum at 16 and at 240).
+3. The criterion is c(T) = (n1 - vdum) at 240 less (n1 - vdum) at 16. The
+   supply's drop through the probe and pads is common to n1 and vdum and
+   cancels; c rises by about 2 mV a trim step.
+4. Search the five bits, MSB first: start from T = 0, and for each weight
+   16, 8, 4, 2 and 1 keep the bit in T where c(T + weight) is at most 2 mV,
+   one step above the criterion's null.
+5. Of T and T + 1 (at most 31), keep the one whose criterion is nearer
+   2 mV.
+6. Store that code. At start-up, after reset, the SoC writes it with wtrim
+   high and the atest field at 00.
+
+The target lies one step above the null because the best code moves with
+temperature, up at 85 C and down at -40 C, by more on the fast and slow
+dies than on the typical one (design notes, "Gain trim"). The dc bench
+does the same on each simulated die, on its own process, resistor corner
+and mismatch sample, through 2 Ohm of supply resistance and a 10 MOhm
+meter, and then measures at the corner at the searched code and at code
+15.
+
+The worst trimmed gain (rows gain, gain_stretch and gain_crossings) and
+the worst gain at the reset code (row gain_untrimmed) are in the results
+table below.
+
+How the trimmed gain moves with temperature, on the nominal die of three
+corners (no mismatch; code searched at 27 C and 1.8 V, the sweep at each
+temperature and the corner's supply), from ``signoff sim
+signoff/rdac8.toml dc --samples 0 --at temp=...`` at tt and at ss_cold and
+ff_hot, on commit c1de239, extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - die (code)
+     - -40 C
+     - 0 C
+     - 27 C
+     - 55 C
+     - 85 C
+   * - tt, 1.8 V (code 16)
+     - 83.6 dB
+     - 87.7 dB
+     - 94.5 dB
+     - 91.9 dB
+     - 81.7 dB
+   * - ss, 1.62 V, res high (code 27)
+     - 83.8 dB
+     - not run
+     - 94.6 dB
+     - not run
+     - 82.8 dB
+   * - ff, 1.98 V, res low (code 4)
+     - 83.5 dB
+     - not run
+     - 93.1 dB
+     - not run
+     - 79.4 dB
+   * - the same dies at code 15, untrimmed: tt
+     - 86.8 dB
+     - 93.4 dB
+     - 99.6 dB
+     - 86.2 dB
+     - 79.4 dB
+
+The gain peaks near 27 C, where the code was found, and falls by 10 to
+14 dB towards either end of the range. Under mismatch the best code of a
+die lies up to 3.5 steps from the criterion's null even at 27 C, so the
+worst samples at the corners sit near 73 dB (the table above).
+
+The Verilog-A model has no trim: it stands for the DAC at the reset code,
+and its gain is fitted at that code.
 
 Results
 -------
@@ -290,3 +413,7 @@ named check to fail. Each is a slip that a designer could make.
      - replica feedback units drawn 68.55 um long instead of 86.55 um, in
        the layout alone
      - LVS of the core's configuration
+   * - trim_pairs_reversed
+     - the five trim pairs wired to the trim register in reverse order, in
+       schematic and layout, so trim0 switches the 16-step pair
+     - trim_monotonic row (trim bench at tt)

@@ -127,17 +127,34 @@ by `make plots`, and the layout plot from `make layout-plot`:
 | vrefh, vrefl | input | ladder references, 0.71 V and 0.1 V |
 | ibias | input | 20 uA bench current into the bias diode |
 | d0 ... d7 | input | code, CMOS levels, from the code register rdac8_ctrl |
+| trim0 ... trim4 | input | replica-load trim code, CMOS levels, from rdac8_ctrl |
+| at_n1, at_dum | input | test gates, CMOS levels, from rdac8_ctrl: n1 or vdum onto atest |
 | out | output | 0.2 V to 1.42 V into 1 kOhm to VDD/2 and 10 pF |
+| atest | analog output | n1 or vdum for the trim at test, high impedance otherwise |
 
 The code register (`rtl/rdac8_ctrl.sv`) stores `din` on a clock edge with
 `we` high and copies it to `d[7:0]` on an edge with `ldac` high, so all bits
-change together. Reset is asserted asynchronously and loads 0x80.
+change together. A clock edge with `wtrim` high stores the trim code from
+`din[4:0]` and the atest field from `din[6:5]` (00 off, 01 n1, 10 vdum,
+11 off) in a register of their own. Reset is asserted asynchronously and
+loads 0x80, trim code 15 and atest off.
+
+## Trim
+
+The replica load's conductance is trimmed once at test, in 31 steps of
+1.2 % from 0.82 to 1.19 of the first design's value (code 15 after reset).
+At 27 C and 1.8 V the tester reads n1 and vdum on atest at DAC codes 16
+and 240 and searches the five bits, MSB first, for the code at which
+(n1 - vdum) at 240 less that at 16 lies nearest 2 mV, one step above its
+null. The SoC writes that code with wtrim at start-up. The datasheet gives
+the procedure step by step, and the dc bench runs it on every simulated
+die before it sweeps the output at the corner.
 
 ## Sources
 
 | folder | contents |
 |---|---|
-| analog/ | one hand-written SPICE subcircuit a block: ladder, ladder_switch, amp_main, amp_replica, fb_main, fb_replica, bias, core, rdac8 |
+| analog/ | one hand-written SPICE subcircuit a block: ladder, ladder_switch, amp_main, amp_replica, fb_main, fb_replica, bias, core (with the trimmed replica load and the atest gates), rdac8 |
 | rtl/ | rdac8_ctrl in SystemVerilog |
 | flow/ | the code register's design files for the stock OpenROAD flow (sky130hd, 50 MHz) |
 | layout/ | the drawn output core (core.py, gdstk), written to build/gds/core.gds by `make layout` |
