@@ -93,14 +93,20 @@ let dum_high = 0
 let value = 0
 * Each reading is one point, solved from starting points at its own output (block 0.276 for code 16,
 * 4.724 for code 240), in 12 to 14 iterations where a two-point sweep from one block takes about 500.
-* n1 is read first; alter then moves the gate drive to at_dum for vdum at the same starting points,
-* since a reset costs about three times the reading.
+* A reset, which sets the starting points, costs about three times a reading, so each code reads
+* first at the output whose starting points are in place and then resets for the other: one reset
+* a code. alter sets the trim drive and the test gates, n1 first and then vdum, after any reset,
+* which undoes it.
 let search_inputs = vector(2)
 compose search_inputs values 0.138125 0.671875
 let search_blocks = (search_inputs - 0.105) / 0.12
 let readings = vector(4)
+let current = -1
+let count = 0
 let point = 0
 let start = 0
+let bit = 0
+let weight = 1
 let level = 0
 let supply_level = 0
 let first = 0
@@ -123,26 +129,40 @@ while step < 7
     end
   end
   if measured[trial] = 0
-    let point = 0
-    while point < 2
-      alterparam trim = $&trial
-      alterparam select = 1
-      let start = search_blocks[point]
-      alterparam block = $&start
-      reset
+    let count = 0
+    while count < 2
+      let point = count
+      if current = 1
+        let point = 1 - count
+      end
+      if point <> current
+        let start = search_blocks[point]
+        alterparam block = $&start
+        reset
 * settings: search temperature
-      save v(atest) v(sup)
+        save v(atest)
+        let current = point
+      end
+      let bit = 0
+      let weight = 1
+      while bit < 5
+        let level = search_supply * (floor(trial / weight) - 2 * floor(trial / (2 * weight)))
+        alter vt$&bit dc = $&level
+        let bit = bit + 1
+        let weight = 2 * weight
+      end
       let first = search_inputs[point]
+      alter vat1 dc = $&search_supply
+      alter vat2 dc = 0
       dc vsrc $&first $&first 1
       if length(v(atest)) <> 1
         echo "dc: the search at trim $&trial gave $&length(v(atest)) points"
         quit 1
       end
       let const.readings[point] = v(atest)
-      let const.level = v(sup)
       destroy
       alter vat1 dc = 0
-      alter vat2 dc = $&level
+      alter vat2 dc = $&search_supply
       dc vsrc $&first $&first 1
       if length(v(atest)) <> 1
         echo "dc: the search at trim $&trial gave $&length(v(atest)) points"
@@ -150,7 +170,7 @@ while step < 7
       end
       let const.readings[point + 2] = v(atest)
       destroy
-      let point = point + 1
+      let count = count + 1
     end
     let n1_low = readings[0]
     let n1_high = readings[1]

@@ -1,4 +1,4 @@
-* rdac8 trim: the search criterion through atest at every trim code, and atest's leakage
+* rdac8 trim: the search criterion through atest at every trim code
 .include $ROOT/analog/core.sp
 
 vdd vdd 0 {vdd}
@@ -28,12 +28,8 @@ rt4 t4 trim4 1k
 rat1 a1 at_n1 1k
 rat2 a2 at_dum 1k
 
-* The meter's 10 MOhm reads atest. For the leakage a source forces the pin instead, and the meter
-* and the source's 1 TOhm path swap values.
-.param rmeter=10meg rforce=1e12
-rmeter atest 0 {rmeter}
-vforce force 0 0
-rforce force atest {rforce}
+* the meter's 10 MOhm on atest
+rmeter atest 0 10meg
 
 xcore vin out fbm fbm fbr fbr vbp vbn trim0 trim1 trim2 trim3 trim4 at_n1 at_dum atest vdd 0 core
 
@@ -41,8 +37,8 @@ xcore vin out fbm fbm fbr fbr vbp vbn trim0 trim1 trim2 trim3 trim4 at_n1 at_dum
 rload out mid 1k
 cload out 0 10p
 
-* starting points from the typical corner's operating point, the outputs at vstart: mid-range for
-* the leakage, and each reading's own output for the criterion
+* starting points from the typical corner's operating point, the outputs at vstart, each reading's
+* own output
 .param vstart=0.8
 .nodeset v(out)={vstart} v(xcore.rout)={vstart} v(xcore.rn1)={vdd-1.08} v(xcore.n1)={vdd-1.13}
 .nodeset v(xcore.vdum)={vdd-1.13} v(vbn)=0.73 v(vbp)={vdd-1.13}
@@ -117,15 +113,5 @@ while trim < 32
   let trim = trim + 1
 end
 
-* leakage into atest with both gates off, the pin forced to 0 V and to VDD, from mid-range
-alterparam vstart = 0.8
-alterparam rmeter = 1e12
-alterparam rforce = 1m
-reset
-dc vforce 0 $&supply $&supply
-let leak_low_na = -i(vforce)[0] * 1e9
-let leak_high_na = -i(vforce)[1] * 1e9
-echo "atest_leak_low_na = $&leak_low_na"
-echo "atest_leak_high_na = $&leak_high_na"
 .endc
 .end

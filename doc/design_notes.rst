@@ -531,15 +531,20 @@ Trim search read two-point sweeps
    Each reading is now one point from starting points at its own output,
    vdum is read after n1 with alter moving the test gate, and the reset
    code's sweep runs in the same block as the searched code's, with the
-   trim drive set by alter, so a run has 16 resets. The trim bench reads
-   all 32 codes under one reset for each of the two outputs. KLU solves
+   trim drive set by alter. The search reads each code first at the
+   output whose starting points are in place and resets once for the
+   other, so a run has 11 to 13 resets. The trim bench reads all 32 codes
+   under one reset for each of the two outputs, and the test pin's
+   leakage, the one trim row that runs at every corner, has a deck of its
+   own (atest), so the criterion runs at tt alone, where its rows are. KLU solves
    each iteration of the extracted core 3.7 times faster than the sparse
    solver and now runs the dc, trim and stb decks; it gave the same
    figures to five or six digits at tt, and it is slower on the iq
    transient (40 s against 32 s) and runs no noise analysis, so the
-   other decks keep the sparse solver. A dc run costs 18 s at ss_cold
-   (560 s of user plus system time for 31 runs, against 936 s before),
-   and the trim run 15 s at tt against 97 s. The dc figures at tt were
+   other decks keep the sparse solver. With 16 resets a dc run cost 18 s
+   at ss_cold (560 s of user plus system time for 31 runs, against 936 s
+   before), and the trim run 15 s at tt against 97 s; the deck alone at
+   tt ran in 13.5 s with 16 resets and 12.2 s with 12. The dc figures at tt were
    the same to the printed digits, and at ss_cold the worst gain and
    sample stayed at 73.34 dB, sample 7. The trim deck before the change
    ran on the extracted core only with the reversed-pairs fault planted;

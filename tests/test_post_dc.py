@@ -386,6 +386,8 @@ def test_settings_put_the_search_at_test_and_the_sweeps_at_the_corner():
     assert "alterparam vsg = 1.1410" in lines[search:corner]
     assert "alterparam vsg = 1.2435" in lines[corner:]
     assert "let search = 1" in lines
+    # the deck drives the trim bits and the test gates at the search's supply by alter
+    assert "let search_supply = 1.8" in lines
 
 
 def test_settings_without_the_search_sweep_once():

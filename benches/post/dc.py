@@ -240,6 +240,7 @@ def settings(process, temperature, supply, search=True):
 
     return {
         SETTINGS[0]: [f"let search = {int(search)}", f"let passes = {2 if search else 1}",
+                      f"let search_supply = {SEARCH_SUPPLY}",
                       f"alterparam vsupply = {SEARCH_SUPPLY}", f"alterparam rsupply = {SEARCH_RESISTANCE}"]
         + points(SEARCH_TEMP),
         SETTINGS[1]: [f"option temp = {SEARCH_TEMP}"],

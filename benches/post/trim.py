@@ -1,4 +1,4 @@
-"""trim bench: steps of the search criterion over the 32 trim codes, and atest's leakage."""
+"""trim and atest benches: steps of the search criterion over the 32 trim codes, and atest's leakage."""
 import os
 import re
 import sys
@@ -54,15 +54,20 @@ def leakage(path):
     return max(abs(found["low"]), abs(found["high"]))
 
 
-def figures(folder):
-    result = steps(os.path.join(folder, STEPS_FILE))
-    result["atest_leak_na"] = leakage(os.path.join(folder, LOG_FILE))
-    return result
+def figures(part, folder):
+    """Figures of the trim bench (part "steps") or of the atest bench (part "leakage")."""
+    if part == "steps":
+        return steps(os.path.join(folder, STEPS_FILE))
+    if part == "leakage":
+        return {"atest_leak_na": leakage(os.path.join(folder, LOG_FILE))}
+    raise SystemExit(f"trim: unknown part {part!r}; use steps or leakage")
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in figures(folder).items():
+    if len(argv) < 2:
+        raise SystemExit("usage: trim.py steps|leakage [FOLDER]")
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
+    for name, value in figures(argv[1], folder).items():
         print(f"{name} = {value:.6g}")
 
 
