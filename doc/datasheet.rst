@@ -163,6 +163,60 @@ outputs at codes 0 and 255, so the untrimmed offset and gain error do not
 appear in them. The linearity bench prints both beside INL (``offset_mv``
 and ``gain_error_pct``).
 
+Transient response
+------------------
+
+The settle bench steps the whole DAC from code 0 to 255 and back into
+1 kOhm and 10 pF, at the reset trim code. The rise overshoots the final
+value, most at the fast corners, where the loop is fastest; the settling
+rows (0.5 LSB within 250 ns) hold it. Full-scale overshoot printed by
+settle in the CI run of 1c70e59 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 18 18 20
+
+   * - corner
+     - rise overshoot
+     - of the step
+     - fall overshoot
+     - settling, rise / fall
+   * - tt
+     - 46.0 mV
+     - 3.8 %
+     - 28.2 mV
+     - 86.1 / 129.9 ns
+   * - ss_cold
+     - 9.8 mV
+     - 0.8 %
+     - 5.7 mV
+     - 98.6 / 108.2 ns
+   * - ff_hot
+     - 106.6 mV
+     - 8.8 %
+     - 56.6 mV
+     - 101.7 / 144.3 ns
+   * - ss_lv_cold_rlow
+     - 55.3 mV
+     - 4.5 %
+     - 45.7 mV
+     - 111.2 / 115.8 ns
+   * - ff_lv_hot_rlow
+     - 58.0 mV
+     - 4.8 %
+     - 49.0 mV
+     - 139.3 / 150.9 ns
+   * - ff_hv_cold_rlow
+     - 89.2 mV
+     - 7.3 %
+     - 51.7 mV
+     - 83.3 / 112.3 ns
+   * - ss_lv_hot_rhigh
+     - 20.6 mV
+     - 1.7 %
+     - 11.9 mV
+     - 108.9 / 123.3 ns
+
 Code register timing
 --------------------
 
@@ -255,9 +309,52 @@ and mismatch sample, through 2 Ohm of supply resistance and a 10 MOhm
 meter, and then measures at the corner at the searched code and at code
 15.
 
-The worst trimmed gain (rows gain, gain_stretch and gain_crossings) and
-the worst gain at the reset code (row gain_untrimmed) are in the results
-table below.
+Effective gain at each corner, trimmed (the code that the dc bench's
+search found on each die) and at the reset code 15, the worst of 30
+mismatch samples, from the CI run of 1c70e59 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 24 14
+
+   * - corner
+     - trimmed, worst
+     - code 15, worst
+     - codes found
+   * - tt
+     - 79.48 dB (sample 7)
+     - 79.48 dB (sample 7)
+     - 15 to 18
+   * - ss_cold
+     - 73.34 dB (sample 7)
+     - 68.60 dB (sample 16)
+     - 25 to 28
+   * - ff_hot
+     - 73.51 dB (sample 28)
+     - 71.58 dB (sample 6)
+     - 3 to 6
+   * - ss_lv_cold_rlow
+     - 73.25 dB (sample 7)
+     - 63.99 dB (sample 7)
+     - 2 to 5
+   * - ff_lv_hot_rlow
+     - 65.50 dB (sample 28)
+     - 69.03 dB (sample 7)
+     - 3 to 6
+   * - ff_hv_cold_rlow
+     - 74.99 dB (sample 5)
+     - 67.35 dB (sample 7)
+     - 3 to 6
+   * - ss_lv_hot_rhigh
+     - 75.03 dB (sample 16)
+     - 66.76 dB (sample 16)
+     - 25 to 28
+
+The trim lifts the worst die at every corner but ff_lv_hot_rlow (1.62 V,
+85 C, res low), where the code found at 27 C and 1.8 V sits furthest from
+the corner's best and the trimmed worst falls 3.5 dB below the untrimmed
+one; the locked 60 dB row holds there. The stretch row's 74 dB is missed
+at ss_cold and ff_hot by 0.7 and 0.5 dB.
 
 How the trimmed gain moves with temperature, on the nominal die of three
 corners (no mismatch; code searched at 27 C and 1.8 V, the sweep at each
@@ -359,11 +456,12 @@ the marked point, 100 kHz.
 .. image:: plots/noise.png
 
 The main amplifier's input difference v(vin) - v(fbm) against the output
-over 0.2 V to 1.42 V. Its peak-to-peak change sets the effective gain.
-Note that this nominal run has no mismatch, so the difference moves by only
-about 14 uV and steps of a few uV between the sweep's blocks are the
+over 0.2 V to 1.42 V, at the trim code that the run's search found (16).
+Its peak-to-peak change sets the effective gain. Note that this nominal run
+has no mismatch, so the difference moves by only about 23 uV, and the steps
+of a few uV at the sweep's block edges (0.34, 0.58 and 1.30 V) are the
 solver's tolerance. The gain row is decided under mismatch, where the
-difference moves by about 0.5 mV.
+difference moves by up to 0.26 mV at the worst trimmed sample.
 
 .. image:: plots/effective_gain.png
 

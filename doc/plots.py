@@ -94,8 +94,8 @@ def transfer(runs, out):
 
 def loop(runs, out):
     folder = runs.folder("stb", runs.corner)
-    frequency, (tap_v, input_v) = stb.read_complex(runs.file("stb", runs.corner, "stb_main_128_v.txt"), 2)
-    frequency_i, (probe_i,) = stb.read_complex(runs.file("stb", runs.corner, "stb_main_128_i.txt"), 1)
+    frequency, (tap_v, input_v) = stb.read_complex(runs.file("stb", runs.corner, f"stb_main_{stb.RESET_TRIM}_128_v.txt"), 2)
+    frequency_i, (probe_i,) = stb.read_complex(runs.file("stb", runs.corner, f"stb_main_{stb.RESET_TRIM}_128_i.txt"), 1)
     if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
         raise SystemExit(f"plots: the two stb runs in {folder} differ in frequency")
     gain = stb.loop_gain(tap_v, input_v, probe_i)
@@ -106,7 +106,7 @@ def loop(runs, out):
     axes[1].semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))))
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")
-    axes[0].set_title(f"main loop gain at mid-code, {runs.corner}, {netlist(folder)}: "
+    axes[0].set_title(f"main loop gain at mid-code and trim code 15, {runs.corner}, {netlist(folder)}: "
                       f"{margin:.1f} deg at {crossover / 1e6:.2f} MHz", fontsize=9)
     for axis in axes:
         axis.grid(True, which="both")
@@ -137,6 +137,7 @@ def effective_gain(runs, out):
     _, data = dc.load(runs.file("dc", runs.corner, dc.DATA_FILE))
     vin, output, difference = data["vin"], data["out"], data["vid"]
     gain = dc.effective_gain_db(vin, difference)
+    code = dc.trim_code_printed(runs.file("dc", runs.corner, "command.log"))
 
     # the points that dc.py takes the gain from
     mask = (2 * vin >= dc.OUT_LOW) & (2 * vin <= dc.OUT_HIGH)
@@ -144,8 +145,8 @@ def effective_gain(runs, out):
     axis.plot(output[mask], difference[mask] * 1e3, ".-")
     axis.set_xlabel("out (V)")
     axis.set_ylabel("v(vin) - v(fbm) (mV)")
-    axis.set_title(f"main amplifier's input difference, {runs.corner}, {netlist(folder)}: "
-                   f"effective gain {gain:.1f} dB", fontsize=9)
+    axis.set_title(f"main amplifier's input difference, {runs.corner}, searched trim code {code}, "
+                   f"{netlist(folder)}: effective gain {gain:.1f} dB", fontsize=9)
     axis.grid(True)
     save(figure, out, "effective_gain.png")
 

@@ -29,7 +29,7 @@ into the main output, so the main amplifier supplies only the error current.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 3825796 on 2026-12-25,
+Figures from `.ci/run` on a clean clone of commit 1c70e59 on 2026-12-26,
 which runs the whole `signoff run` of both configurations. The output core
 is extracted from its layout (capacitance only), and the ladder, switches
 and bias are simulated from their schematics. signoff labels these rows
@@ -41,50 +41,54 @@ of the project's own configuration (ss_lv_cold_rlow, ff_lv_hot_rlow,
 ff_hv_cold_rlow and ss_lv_hot_rhigh: low supply with res low cold and hot,
 high supply cold with res low, low supply hot with res high) and, where
 the row has them, 30 mismatch samples a corner. Rows with a corners list
-run there only. The one failing row of that run is review_amp_gain, a row
-of the project's own that signoff/pending carries with its reason, so
-rdac8.toml ends SIGNOFF OPEN. The datasheet (doc/datasheet.rst) has the
-same figures in its generated table.
+run there only. The gain rows are taken at the trim code that each run's
+search found on its own die (see "Trim"). The failing row of that run is
+review_amp_gain, a row of the project's own, and the failing goal is the
+reference paper's 80.4 dB gain; signoff/pending carries both with their
+reasons, so rdac8.toml ends SIGNOFF OPEN. The datasheet (doc/datasheet.rst)
+has the same figures in its generated table.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| gain (effective DC gain) | at least 60 dB | 68.48 dB | ss_cold, sample 2 | met, core extracted |
-| inl | at most 0.5 LSB | 0.098 LSB | tt, sample 14 | met, core extracted |
+| gain (effective DC gain, trimmed) | at least 60 dB | 73.34 dB | ss_cold, sample 7 | met, core extracted |
+| inl | at most 0.5 LSB | 0.101 LSB | ss_cold, sample 14 | met, core extracted |
 | dnl | at most 0.5 LSB | 0.173 LSB | ss_cold, sample 14 | met, core extracted |
 | range_low | at most 0.2 V | 0.101 V | ss_cold | met, core extracted |
-| range_high | at least 1.42 V | 1.520 V | ss_cold | met, core extracted |
-| noise (mid-code, 100 kHz, 85 C) | at most 60 nV/rtHz | 50.38 nV/rtHz | ss_cold | met, core extracted |
-| settle_rise | at most 250 ns | 139.2 ns | ff_lv_hot_rlow | met, core extracted |
-| settle_fall | at most 250 ns | 150.6 ns | ff_lv_hot_rlow | met, core extracted |
-| phase_margin | at least 55 deg | 58.63 deg | ff_hv_cold_rlow | met, core extracted |
-| replica_phase_margin | at least 55 deg | 58.48 deg | ff_hv_cold_rlow | met, core extracted |
+| range_high | at least 1.42 V | 1.521 V | ss_cold | met, core extracted |
+| noise (mid-code, 100 kHz, 85 C) | at most 60 nV/rtHz | 50.38 nV/rtHz | ss_lv_hot_rhigh | met, core extracted |
+| settle_rise | at most 250 ns | 139.3 ns | ff_lv_hot_rlow | met, core extracted |
+| settle_fall | at most 250 ns | 150.9 ns | ff_lv_hot_rlow | met, core extracted |
+| phase_margin | at least 55 deg | 58.33 deg | ff_hv_cold_rlow | met, core extracted |
+| replica_phase_margin | at least 55 deg | 57.89 deg | ff_hv_cold_rlow | met, core extracted |
 | supply_current | at most 4 mA | 3.80 mA | tt | met, core extracted |
 | function (code sequence, 2 MS/s) | at most 0.5 LSB | 0.053 LSB | ff_lv_hot_rlow | met, core extracted, routed logic |
 | function_ramp (256 codes, 2 MS/s) | at most 0.5 LSB | 0.025 LSB | tt | met, core extracted, routed logic |
-| model_settling (model against transistors) | at most 15 % | 6.23 % | ff_lv_hot_rlow | met, model against the extracted core |
+| model_settling (model against transistors) | at most 15 % | 11.99 % | ss_lv_hot_rhigh | met, model against the extracted core |
 | logic_bench (testbench failures) | at most 0 | 0 | | met, RTL |
 | logic_bench_checks | at least 256 | 645 | | met, RTL |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | met, RTL |
 | logic_route (route violations) | at most 0 | 0 | | met, flow |
-| logic_setup_slow | at least 0 ns | 13.58 ns | ss_100C_1v60 | met, flow |
-| logic_hold_slow | at least 0 ns | 0.235 ns | ss_100C_1v60 | met, flow |
-| logic_setup_fast | at least 0 ns | 15.08 ns | ff_n40C_1v95 | met, flow |
-| logic_hold_fast | at least 0 ns | 0.090 ns | ff_n40C_1v95 | met, flow |
-| gain_stretch (stretch) | at least 74 dB | 68.48 dB | ss_cold, sample 2 | missed after three attempts, core extracted |
-| sfdr (stretch, 101.6 kHz sine at 2 MS/s) | at least 50 dBc | 60.89 dBc | ff_hot | met, model |
-| core_gain (core.toml, no mismatch) | at least 60 dB | 73.73 dB | ff_hot | met, core extracted |
+| logic_setup_slow | at least 0 ns | 13.51 ns | ss_100C_1v60 | met, flow |
+| logic_hold_slow | at least 0 ns | 0.340 ns | ss_100C_1v60 | met, flow |
+| logic_setup_fast | at least 0 ns | 15.06 ns | ff_n40C_1v95 | met, flow |
+| logic_hold_fast | at least 0 ns | 0.123 ns | ff_n40C_1v95 | met, flow |
+| gain_stretch (stretch) | at least 74 dB | 73.34 dB | ss_cold, sample 7 | missed after three attempts before the trim and three with it, core extracted |
+| sfdr (stretch, 101.6 kHz sine at 2 MS/s) | at least 50 dBc | 60.90 dBc | ff_hot | met, model |
+| core_gain (core.toml, no mismatch) | at least 60 dB | 79.36 dB | ff_hot | met, core extracted |
 
 The drawn core has its own configuration, `signoff run signoff/core.toml`
 of the same CI run: drc, lvs and pex pass, the locked row core_gain is
-73.73 dB at worst (ff_hot, extracted core, no mismatch), and the core
-measures 196 um x 225 um. Its faults check plants two: a replica
-feedback unit drawn short in the layout alone, which LVS catches, and a
-replica load drawn at the main load's resistance instead of three times it,
-in schematic and layout alike, which core_gain catches. The faults check of
-rdac8.toml plants two more: a replica Miller capacitor drawn 82 um square
-instead of 28 um, which the model's fit follows only in part so that the
-model_settling row catches it, and a code register whose load on a write
-edge takes din, which the self-checking testbench catches.
+79.36 dB at worst (ff_hot, trim code 4, extracted core, no mismatch), and
+the core measures 207.4 um x 277.7 um. Its faults check plants two: a
+replica feedback unit drawn short in the layout alone, which LVS catches,
+and a replica load drawn at the main load's resistance instead of three
+times it, in schematic and layout alike, which core_gain catches. The
+faults check of rdac8.toml plants three more: a replica Miller capacitor
+drawn 82 um square instead of 28 um, which the model's fit follows only in
+part so that the model_settling row catches it, a code register whose load
+on a write edge takes din, which the self-checking testbench catches, and
+the trim pairs wired to the trim register in reverse order, schematic and
+layout alike, which trim_monotonic catches.
 
 Rows of the project's own configuration, from the design review's findings
 (same run, core extracted; the two switch rows come from the ladder and
@@ -92,21 +96,34 @@ switches alone, on their schematics):
 
 | row | bound | figure | worst at |
 |---|---|---|---|
-| gain_crossings (gain row at the crossings, 30 samples) | at least 60 dB | 64.59 dB | ss_lv_cold_rlow, sample 21 |
-| review_mc_current (Mc over the output range) | at least 0.25 mA | 0.322 mA | ff_hv_cold_rlow, sample 16 |
-| review_m6r_current (M6r, a third of Mc) | at least 0.0834 mA | 0.107 mA | ff_hv_cold_rlow, sample 16 |
-| review_m6_fall_current (M6 in a falling step) | at least 0.1 mA | 0.132 mA | ss_lv_cold_rlow |
+| gain_crossings (gain row at the crossings, 30 samples) | at least 60 dB | 65.50 dB | ff_lv_hot_rlow, sample 28 |
+| gain_untrimmed (gain at the reset code 15, every corner, 30 samples) | at least 60 dB | 63.99 dB | ss_lv_cold_rlow, sample 7 |
+| review_mc_current (Mc over the output range) | at least 0.25 mA | 0.447 mA | ff_hv_cold_rlow, sample 16 |
+| review_m6r_current (M6r, a third of Mc) | at least 0.0834 mA | 0.150 mA | ff_hv_cold_rlow, sample 16 |
+| review_m6_fall_current (M6 in a falling step) | at least 0.1 mA | 0.133 mA | ss_lv_cold_rlow |
 | review_switch_ron_h | at most 17 Ohm | 14.07 Ohm | ss_lv_hot_rhigh |
 | review_switch_ron_l | at most 17 Ohm | 14.08 Ohm | ss_lv_hot_rhigh |
-| review_mc_saturation (V_SD - V_DS(sat) of Mc at 1.42 V) | at least 0 V | 0.015 V | ff_lv_hot_rlow |
-| review_m6r_saturation | at least 0 V | 0.016 V | ff_lv_hot_rlow |
+| review_mc_saturation (V_SD - V_DS(sat) of Mc at 1.42 V) | at least 0 V | 0.017 V | ss_lv_hot_rhigh |
+| review_m6r_saturation | at least 0 V | 0.017 V | ss_lv_hot_rhigh |
+| review_m6_saturation (M6 at 1.42 V, searched code) | at least 0 V | 0.017 V | ss_lv_hot_rhigh |
 | review_pair_saturation_low (input pair at code 0) | at least 0 V | 0.011 V | ff_lv_hot_rlow |
 | review_pair_saturation_high (input pair at code 255) | at least 0 V | 0.521 V | ff_lv_hot_rlow |
-| review_replica_offset (replica's offset less the main's) | at most 1 mV | 0.77 mV | ff_hot |
-| review_amp_gain (amp_main's a_m in the circuit) | at least 48 dB | 39.30 dB | ff_lv_hot_rlow, code 255: missed, in signoff/pending |
+| review_replica_offset (replica's offset less the main's) | at most 1 mV | 0.71 mV | ff_hot |
+| trim_monotonic (smallest step of the criterion over the mean) | at least 0 | 0.985 | tt |
+| trim_step_max (largest step over the mean) | at most 2 | 1.035 | tt |
+| atest_leakage (both gates off, pin at 0 V and VDD) | at most 1 nA | 0.018 nA | ff_hot |
+| phase_margin_trim_ends (main loop at trim codes 0 and 31) | at least 55 deg | 57.68 deg | ff_hv_cold_rlow |
+| replica_phase_margin_trim_ends | at least 55 deg | 57.12 deg | ff_hv_cold_rlow |
+| phase_margin_tester (atest on n1, 100 pF and 10 MOhm) | at least 45 deg | 67.90 deg | tt |
+| review_amp_gain (amp_main's a_m in the circuit) | at least 48 dB | 39.36 dB | ff_lv_hot_rlow, code 255: missed, in signoff/pending |
 
-In the same run CI took 1433 s (24 minutes) of wall time on 8 cores and
-7535 s of user plus system time, within the 30 minutes and 200
+The trim lifts the worst die at every corner but ff_lv_hot_rlow, where the
+code found at 27 C and 1.8 V sits furthest from the corner's best (65.50 dB
+trimmed against 69.03 dB at code 15); the datasheet's "Trim" section has
+each corner's trimmed and untrimmed worst.
+
+In the same run CI took 1690 s (28 minutes) of wall time on 8 cores and
+9820 s of user plus system time, within the 30 minutes and 200
 core-minutes that it is given (see "CI run time" below).
 The curves below come from the typical-corner folders of that run, drawn
 by `make plots`, and the layout plot from `make layout-plot`:
@@ -200,30 +217,38 @@ to the run's newest file. Under a full machine that span is longer than
 the run's own processor time, so the folders add up to more than GNU
 time reports.
 
-The table sets the clean-clone run of a5de409 (3364 s of wall time, and
-3571 s and 19,013 s of user plus system time in a second run) against the
-clean-clone run of 3825796 on 2026-12-25 (1433 s of wall time and 7535 s
-of user plus system time). Both ran on 8 cores. "A run" is the range over
-the runs, and the aim is the most that a run may cost.
+The table sets the clean-clone run of 3825796 on 2026-12-25 (1433 s of
+wall time and 7535 s of user plus system time), before the trim, against
+the clean-clone run of 1c70e59 on 2026-12-26 (1690 s and 9820 s), with the
+trim's search in every dc run. Both ran on 8 cores. "A run" is the range
+over the runs, and the aim is the most that a run may cost. A first
+clean-clone run with the trim, of 104eeb9, took 1758 s and 10,587 s; its
+dc runs cost 3706 core-s (17 s a run) and its trim bench, then with the
+leakage at every corner, 233 core-s (up to 88 s a run). The search's
+readings then shared their resets, and the leakage moved to the atest
+deck. Before that run, the dc line at ss_cold alone (30 samples and the
+nominal die, `signoff sim signoff/rdac8.toml dc --corner ss_cold`) took
+77 s of wall time and 560 s of user plus system time on 8 cores, with the
+readings as single points and KLU, against 126 s and 936 s with the first
+search.
 
-| bench or fault | runs | core-s, a5de409 | a run, a5de409 | core-s, 3825796 | a run, 3825796 | aim a run |
+| bench or fault | runs | core-s, 3825796 | a run, 3825796 | core-s, 1c70e59 | a run, 1c70e59 | aim a run |
 |---|---|---|---|---|---|---|
-| linearity | 90 | 8424 | 46 s tt, 182 s ss_cold, 47 s ff_hot | 3321 | 34 to 49 s tt, 36 to 41 s ss_cold, 28 to 36 s ff_hot | 30 s, missed |
-| dc | 217 | 2825 | 13 s | 2206 | 6 to 24 s, median 9.1 s | 10 s, missed in 74 runs |
-| model | 7 | 1436 | 205 s | 590 | 75 to 117 s | 120 s |
-| ramp | 1 | 900 | 900 s | 543 | 543 s | 300 s, missed |
-| codes | 7 | about 460 | 57 to 72 s | 375 | 37 to 63 s | 60 s, missed at one corner |
-| settle | 7 | 916 | 131 s | 152 | 15 to 26 s | 60 s |
-| faults | 99, now 19 | 2654 | 91 dc runs for the replica load, 8 model runs for the Miller capacitor | 582 | 7 model runs and 2 set-up steps for the Miller capacitor (554 s), patch, build and 3 dc runs in core.toml for the replica load (24 s), the logic and layout faults (4 s) | |
-| stb, noise, iq, ladder_dc | 22 | | | 286 | up to 38 s (ladder_dc, ff_hv_cold_rlow) | |
-| logic_flow and the core configuration's benches and faults | | about 450 with the tests | | 189 | | |
-| all run folders | | about 18,000 | | 8215 | | |
+| linearity | 90 | 3321 | 34 to 49 s tt, 36 to 41 s ss_cold, 28 to 36 s ff_hot | 4107 | up to 60 s (tt, sample 21) | 30 s, missed |
+| dc | 217 | 2206 | 6 to 24 s, median 9.1 s | 3015 | up to 17 s (ff_hot), with the trim search | 20 s |
+| model | 7 | 590 | 75 to 117 s | 540 | up to 98 s | 120 s |
+| ramp | 1 | 543 | 543 s | 499 | 499 s | 300 s, missed |
+| codes | 7 | 375 | 37 to 63 s | 298 | up to 45 s | 60 s |
+| settle | 7 | 152 | 15 to 26 s | 179 | up to 29 s | 60 s |
+| stb | 7 | counted with iq, noise and ladder_dc | | 449 | up to 83 s (ff_hv_cold_rlow), four trim cases a run | 90 s |
+| trim | 1 | | | 11 | 11 s (tt) | 30 s |
+| atest | 7 | | | 22 | up to 6 s | 10 s |
+| faults | 19, now 22 | 582 | 7 model runs and 2 set-up steps for the Miller capacitor (554 s), patch, build and 3 dc runs in core.toml for the replica load (24 s), the logic and layout faults (4 s) | 518 | the Miller capacitor (459 s), the replica load in core.toml (45 s), the reversed trim pairs (10 s), the logic and layout faults (4 s) | |
+| iq, noise, ladder_dc (and stb before the trim) | 22, now 15 | 286 | up to 38 s (ladder_dc, ff_hv_cold_rlow) | 144 | up to 43 s (iq, tt) | |
+| logic_flow and the core configuration's benches | | 189 | | 104 | | |
+| all run folders | | 8215 | | 9888 | | |
 
-The same decks, but for the linearity bench's tighter tolerance, ran in
-1123 s of wall time and 6734 s of user plus system time on a clean clone
-of 3af0e9a the same day, with the ramp at 324 s, dc at 6 to 11 s and
-linearity at 24 to 43 s a run. Per-run costs on this machine thus vary
-by a third or more from one run to the next, and the ramp, which runs
-beside every other bench, varies the most (292 s to 543 s over three
-runs of the same deck). The design notes give each bench's change and its
-figures before and after.
+Per-run costs on this machine vary by a third or more from one run to
+the next, and the ramp, which runs beside every other bench, varies the
+most (292 s to 543 s over three runs of the same deck). The design notes
+give each bench's change and its figures before and after.
