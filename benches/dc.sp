@@ -17,15 +17,16 @@ xbias ibias vbp vbn vdd 0 bias
 vsrc src 0 0.4
 rsrc src vin 12k
 
-* trim code and test gate (1 n1, 2 vdum) through 1 kOhm, the meter's 10 MOhm on atest
-.param trim=15 select=0
+* trim code and test gates through 1 kOhm, the meter's 10 MOhm on atest; the search sets the test
+* gates by alter
+.param trim=15
 vt0 t0 0 {vsupply*(floor(trim/1)-2*floor(trim/2))}
 vt1 t1 0 {vsupply*(floor(trim/2)-2*floor(trim/4))}
 vt2 t2 0 {vsupply*(floor(trim/4)-2*floor(trim/8))}
 vt3 t3 0 {vsupply*(floor(trim/8)-2*floor(trim/16))}
 vt4 t4 0 {vsupply*(floor(trim/16)-2*floor(trim/32))}
-vat1 a1 0 {select == 1 ? vsupply : 0}
-vat2 a2 0 {select == 2 ? vsupply : 0}
+vat1 a1 0 0
+vat2 a2 0 0
 rt0 t0 trim0 1k
 rt1 t1 trim1 1k
 rt2 t2 trim2 1k
@@ -74,7 +75,7 @@ set wr_vecnames
 * (n1 - vdum) at 240 less that at 16, so the supply's drop cancels. It rises with the trim code, by
 * about 2 mV a step, and crosses zero where the replica's current tracks the load's at 27 C.
 * The search aims one step above that null, because the best code moves up with temperature by up
-* to seven steps at 85 C and down by about two at -40 C. A successive approximation keeps a bit
+* to eight steps at 85 C and down by four to six at -40 C on the slow dies. A successive approximation keeps a bit
 * while the criterion stays at or below the target, and the last code is compared with the one
 * above.
 * settings: search
@@ -206,7 +207,6 @@ echo "trim_code = $&code_found"
 * device table, and then, with alter setting the trim drive to the reset code, at the reset code
 * from the same starting points: a reset costs about half a fine sweep.
 * settings: corner
-alterparam select = 0
 let inputs = vector(144)
 let outputs = vector(144)
 let differences = vector(144)

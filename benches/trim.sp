@@ -99,6 +99,10 @@ while point < 2
     alter vat1 dc = 0
     alter vat2 dc = $&supply
     dc vsrc $&input $&input 1
+    if length(v(atest)) <> 1
+      echo "trim: the reading at trim $&trim gave $&length(v(atest)) points"
+      quit 1
+    end
     let const.readings[4 * trim + point + 2] = v(atest)
     destroy
     let trim = trim + 1

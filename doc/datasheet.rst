@@ -479,7 +479,9 @@ is sampled eight times an update, so the images of the updates around
 .. image:: plots/model_spectrum.png
 
 The drawn core, from ``make layout-plot``. Main devices are blue, replica
-devices orange and dummies grey.
+devices orange and dummies grey; the replica load's trim legs (above and
+below the dividers) and their switches (at the left of the array's outer
+rows) are part of the replica and orange.
 
 .. image:: plots/core_layout.png
 

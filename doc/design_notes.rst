@@ -499,12 +499,12 @@ The stretch row still missed on the extracted core
    A code set once at 27 C from what the pins show cannot follow these
    moves, and the row stays open with the three attempts recorded.
 
-A dc bench that first found the wrong die
-   Sweeps of single dies run by hand, outside signoff, gave other
+Direct runs of the dc deck drew another die
+   Sweeps of single dies run with ngspice directly, outside signoff, gave other
    figures than signoff's runs of the same decks (sample 7 at code 25:
    88.4 dB against 73.3 dB). Without signoff's start-up file, which sets
    ngspice's compatibility mode, the same seed drew other mismatch
-   values. The hand runs now use the same start-up lines, and they agree
+   values. The direct runs now use the same start-up lines, and they agree
    with signoff's runs to the printed digits.
 
 Bench run times
@@ -524,9 +524,13 @@ twenty others, so their costs read high, and the costs that CI measures
 are in the README's profile table.
 
 Trim search read two-point sweeps
-   The dc bench's search read n1 and vdum at codes 16 and 240 as one
-   two-point sweep from starting points at the low end of the range, so
-   the point at code 240 fell back on gmin stepping (about 500
+   The figures come from ``signoff sim signoff/rdac8.toml dc`` on the
+   extracted core at tt (no mismatch) and at ss_cold (30 samples), and
+   from ``trim`` at tt, on commits c1de239 (before), 422031a, befffca and 1c70e59,
+   and from the same decks run with ngspice alone for the run times of a
+   single deck. The dc bench's search read n1 and vdum at codes 16 and
+   240 as one two-point sweep from starting points at the low end of the
+   range, so the point at code 240 fell back on gmin stepping (about 500
    iterations against 13), and each of its 26 resets cost about 0.4 s.
    Each reading is now one point from starting points at its own output,
    vdum is read after n1 with alter moving the test gate, and the reset
@@ -536,19 +540,22 @@ Trim search read two-point sweeps
    other, so a run has 11 to 13 resets. The trim bench reads all 32 codes
    under one reset for each of the two outputs, and the test pin's
    leakage, the one trim row that runs at every corner, has a deck of its
-   own (atest), so the criterion runs at tt alone, where its rows are. KLU solves
-   each iteration of the extracted core 3.7 times faster than the sparse
-   solver and now runs the dc, trim and stb decks; it gave the same
-   figures to five or six digits at tt, and it is slower on the iq
-   transient (40 s against 32 s) and runs no noise analysis, so the
-   other decks keep the sparse solver. With 16 resets a dc run cost 18 s
-   at ss_cold (560 s of user plus system time for 31 runs, against 936 s
-   before), and the trim run 15 s at tt against 97 s; the deck alone at
-   tt ran in 13.5 s with 16 resets and 12.2 s with 12. The dc figures at tt were
-   the same to the printed digits, and at ss_cold the worst gain and
-   sample stayed at 73.34 dB, sample 7. The trim deck before the change
-   ran on the extracted core only with the reversed-pairs fault planted;
-   at code 0, which the fault leaves alone, both decks read -31.83 mV.
+   own (atest), so the criterion runs at tt alone, where its rows are.
+   KLU solves each iteration of the extracted core 3.7 times faster than
+   the sparse solver and now runs the dc, trim and stb decks, where it
+   gave the same figures to five or six digits at tt. The other decks
+   keep the sparse solver: ngspice runs no noise analysis with KLU, the
+   linearity deck under KLU logged 740 notes of gmin or source stepping,
+   took 247 s against 44 s at tt and printed an output that does not
+   rise with code, and the iq transient ran slower (40 s against 32 s).
+   With 16 resets a dc run cost 18 s at ss_cold (560 s of user plus
+   system time for 31 runs, against 936 s before), and the trim run 15 s
+   at tt against 97 s; the deck alone at tt ran in 13.5 s with 16 resets
+   and 12.2 s with 12. The dc figures at tt were the same to the printed
+   digits, and at ss_cold the worst gain and sample stayed at 73.34 dB,
+   sample 7. The trim deck before the change ran on the extracted core
+   only with the reversed-pairs fault planted; at code 0, which the fault
+   leaves alone, both decks read -31.83 mV.
 
 Settle deck stepped 0.2 ns over 4 us
    The settle deck's 0.2 ns print step also capped the time step over
