@@ -124,7 +124,11 @@ each corner's trimmed and untrimmed worst.
 
 In the same run CI took 1690 s (28 minutes) of wall time on 8 cores and
 9820 s of user plus system time, within the 30 minutes and 200
-core-minutes that it is given (see "CI run time" below).
+core-minutes that it is given (see "CI run time" below). A clean-clone
+run of 9892aed, whose decks differ only in comments, an unused parameter
+and one more length check, printed the same figures and took 1767 s and
+10,211 s: the wall time lies within 33 s to 110 s of its bound from one
+run to the next, and the next bench added needs a cheaper run elsewhere.
 The curves below come from the typical-corner folders of that run, drawn
 by `make plots`, and the layout plot from `make layout-plot`:
 
