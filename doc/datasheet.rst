@@ -354,7 +354,11 @@ The trim lifts the worst die at every corner but ff_lv_hot_rlow (1.62 V,
 85 C, res low), where the code found at 27 C and 1.8 V sits furthest from
 the corner's best and the trimmed worst falls 3.5 dB below the untrimmed
 one; the locked 60 dB row holds there. The stretch row's 74 dB is missed
-at ss_cold and ff_hot by 0.7 and 0.5 dB.
+at ss_cold and ff_hot by 0.7 and 0.5 dB, and at ff_lv_hot_rlow by 8.5 dB.
+The stretch row itself runs at tt, ss_cold and ff_hot only; the
+ff_lv_hot_rlow figure, and the 0.75 dB by which ss_lv_cold_rlow falls
+short, come from the same dc runs at the crossing corners (the
+gain_crossings row).
 
 How the trimmed gain moves with temperature, on the nominal die of three
 corners (no mismatch; code searched at 27 C and 1.8 V, the sweep at each
@@ -400,7 +404,8 @@ ff_hot, on commit c1de239, extracted core:
 The gain peaks near 27 C, where the code was found, and falls by 10 to
 14 dB towards either end of the range. Under mismatch the best code of a
 die lies up to 3.5 steps from the criterion's null even at 27 C, so the
-worst samples at the corners sit near 73 dB (the table above).
+worst samples sit between 73.25 and 79.48 dB at every corner but
+ff_lv_hot_rlow (65.50 dB) (the table above).
 
 The Verilog-A model has no trim: it stands for the DAC at the reset code,
 and its gain is fitted at that code.
@@ -410,8 +415,11 @@ Results
 
 The table below lists every row of the specification and every row that
 the project adds for its design review. Each figure is the worst over the
-row's corners and mismatch samples. The source column says what was
-simulated.
+row's corners and mismatch samples. The gain, gain_stretch, inl and dnl
+rows run at tt, ss_cold and ff_hot only: the gain at the four crossing
+corners is the gain_crossings row (65.50 dB at ff_lv_hot_rlow, sample 28),
+and INL and DNL are not run at the crossing corners. The source column
+says what was simulated.
 
 .. list-table::
    :header-rows: 1

@@ -33,26 +33,31 @@ Figures from `.ci/run` on a clean clone of commit 1c70e59 on 2026-12-26,
 which runs the whole `signoff run` of both configurations. The output core
 is extracted from its layout (capacitance only), and the ladder, switches
 and bias are simulated from their schematics. signoff labels these rows
-"on the schematic" because those three blocks have no layout, and it labels
-the model's rows the same way. Each figure is the
-worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high)
-and ff_hot (ff, 1.98 V, 85 C, res and cap low), the four crossing corners
-of the project's own configuration (ss_lv_cold_rlow, ff_lv_hot_rlow,
-ff_hv_cold_rlow and ss_lv_hot_rhigh: low supply with res low cold and hot,
-high supply cold with res low, low supply hot with res high) and, where
-the row has them, 30 mismatch samples a corner. Rows with a corners list
-run there only. The gain rows are taken at the trim code that each run's
+"on the schematic" because those three blocks have no layout, and it
+labels the model's rows the same way. Each figure is the worst over the
+corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
+1.98 V, 85 C, res and cap low), the four crossing corners of the project's
+own configuration (ss_lv_cold_rlow, ff_lv_hot_rlow, ff_hv_cold_rlow and
+ss_lv_hot_rhigh: low supply with res low cold and hot, high supply cold
+with res low, low supply hot with res high) and, where the row has them,
+30 mismatch samples a corner. Rows with a corners list run there only:
+range_low and range_high at ss_cold, supply_current, function_ramp and the
+logic rows at tt (the flow times its own slow and fast corners), and the
+gain, gain_stretch, inl and dnl rows at tt, ss_cold and ff_hot only. The
+gain at the four crossing corners is the gain_crossings row below (65.50
+dB at ff_lv_hot_rlow, sample 28), and INL and DNL are not run at the
+crossing corners. The gain rows are taken at the trim code that each run's
 search found on its own die (see "Trim"). The failing row of that run is
 review_amp_gain, a row of the project's own, and the failing goal is the
 reference paper's 80.4 dB gain; signoff/pending carries both with their
-reasons, so rdac8.toml ends SIGNOFF OPEN. The datasheet (doc/datasheet.rst)
-has the same figures in its generated table.
+reasons, so rdac8.toml ends SIGNOFF OPEN. The datasheet
+(doc/datasheet.rst) has the same figures in its generated table.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| gain (effective DC gain, trimmed) | at least 60 dB | 73.34 dB | ss_cold, sample 7 | met, core extracted |
-| inl | at most 0.5 LSB | 0.101 LSB | ss_cold, sample 14 | met, core extracted |
-| dnl | at most 0.5 LSB | 0.173 LSB | ss_cold, sample 14 | met, core extracted |
+| gain (effective DC gain, trimmed; tt, ss_cold, ff_hot) | at least 60 dB | 73.34 dB | ss_cold, sample 7 | met, core extracted |
+| inl (tt, ss_cold, ff_hot) | at most 0.5 LSB | 0.101 LSB | ss_cold, sample 14 | met, core extracted |
+| dnl (tt, ss_cold, ff_hot) | at most 0.5 LSB | 0.173 LSB | ss_cold, sample 14 | met, core extracted |
 | range_low | at most 0.2 V | 0.101 V | ss_cold | met, core extracted |
 | range_high | at least 1.42 V | 1.521 V | ss_cold | met, core extracted |
 | noise (mid-code, 100 kHz, 85 C) | at most 60 nV/rtHz | 50.38 nV/rtHz | ss_lv_hot_rhigh | met, core extracted |
@@ -72,7 +77,7 @@ has the same figures in its generated table.
 | logic_hold_slow | at least 0 ns | 0.340 ns | ss_100C_1v60 | met, flow |
 | logic_setup_fast | at least 0 ns | 15.06 ns | ff_n40C_1v95 | met, flow |
 | logic_hold_fast | at least 0 ns | 0.123 ns | ff_n40C_1v95 | met, flow |
-| gain_stretch (stretch) | at least 74 dB | 73.34 dB | ss_cold, sample 7 | missed after three attempts before the trim and three with it, core extracted |
+| gain_stretch (stretch; tt, ss_cold, ff_hot) | at least 74 dB | 73.34 dB; 65.50 dB at the crossings (gain_crossings) | ss_cold, sample 7; ff_lv_hot_rlow, sample 28 | missed after three attempts before the trim and three with it, core extracted |
 | sfdr (stretch, 101.6 kHz sine at 2 MS/s) | at least 50 dBc | 60.90 dBc | ff_hot | met, model |
 | core_gain (core.toml, no mismatch) | at least 60 dB | 79.36 dB | ff_hot | met, core extracted |
 
