@@ -132,8 +132,12 @@ In the same run CI took 1690 s (28 minutes) of wall time on 8 cores and
 core-minutes that it is given (see "CI run time" below). A clean-clone
 run of 9892aed, whose decks differ only in comments, an unused parameter
 and one more length check, printed the same figures and took 1767 s and
-10,211 s: the wall time lies within 33 s to 110 s of its bound from one
-run to the next, and the next bench added needs a cheaper run elsewhere.
+10,211 s. A clean-clone run of 5aa4622, whose change is to documents
+alone, printed the same figures (the datasheet's generated table comes
+from it) and took 1831 s and 10,842 s, 31 s over the 30-minute bound: the
+wall time moves from 110 s under its bound to 31 s over it from one run
+to the next with the same decks, so a cheaper run is needed before CI
+holds its bound, and before any bench is added.
 The curves below come from the typical-corner folders of that run, drawn
 by `make plots`, and the layout plot from `make layout-plot`:
 
