@@ -417,8 +417,9 @@ The table below lists every row of the specification and every row that
 the project adds for its design review. Each figure is the worst over the
 row's corners and mismatch samples. The gain, gain_stretch, inl and dnl
 rows run at tt, ss_cold and ff_hot only: the gain at the four crossing
-corners is the gain_crossings row (65.50 dB at ff_lv_hot_rlow, sample 28),
-and INL and DNL are not run at the crossing corners. The source column
+corners is the gain_crossings row (65.50 dB at ff_lv_hot_rlow, sample 28,
+extracted core, in the run that the table names), and INL and DNL are not
+run at the crossing corners. The source column
 says what was simulated.
 
 .. list-table::
@@ -447,8 +448,9 @@ reason given in its status.
 Curves
 ------
 
-The curves come from the run folders of the same sign-off run at the
-typical corner, drawn by ``make plots``. Each title names the corner and
+The curves come from the run folders of the clean-clone CI run of
+1c70e59 at the typical corner, drawn by ``make plots``; the run that the
+table above names printed the same figures. Each title names the corner and
 what was simulated. The INL and DNL are those of the first mismatch sample,
 since the linearity rows run under mismatch alone.
 

@@ -136,9 +136,10 @@ and one more length check, printed the same figures and took 1767 s and
 alone, printed the same figures (the datasheet's generated table comes
 from it) and took 1831 s and 10,842 s, 31 s over the 30-minute bound: the
 wall time moves from 110 s under its bound to 31 s over it from one run
-to the next with the same decks, so a cheaper run is needed before CI
-holds its bound, and before any bench is added.
-The curves below come from the typical-corner folders of that run, drawn
+to the next, on decks that differ at most in comments, an unused parameter
+and one length check, so a cheaper run is needed before CI holds its
+bound, and before any bench is added. The curves below come from the
+typical-corner folders of the run of 1c70e59, drawn
 by `make plots`, and the layout plot from `make layout-plot`:
 
 ![settling](doc/plots/settling.png)
